@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# Makefile
+# Netlists, tests, benches and sign-off of modquad
+# ----------------------------------------------------------------------------
+
+export PDK       ?= ihp-sg13g2
+export PDK_ROOT  ?= /opt/pdk
+PYTHON           ?= python3
+CONFIG           := signoff/modquad.toml
+BENCH            ?= main
+CORNER           ?= tt
+XSCHEMRC         := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS            := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS         := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test sim signoff ci clean
+
+all: netlists
+
+# ---------------------------------------------------------------- netlists
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(abspath $(@D)) -N $(notdir $@) $<
+	@grep -q '^.subckt $*' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- tests
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------- one bench at one corner
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------- whole sign-off
+signoff: netlists
+	signoff run $(CONFIG)
+
+ci: test signoff
+
+clean:
+	rm -rf build

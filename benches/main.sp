@@ -1,0 +1,16 @@
+modquad main: whole circuit from enable, code 4, Vtune at VDD/2
+* ----------------------------------------------------------------------------
+* main.sp
+* Frequency and I/Q sequence after start-up
+* ----------------------------------------------------------------------------
+.param code=4 vtune_frac=0.5 dvi=1e-3 dvq=1e-3 ten=0.2n en0=0 qlead=0 cseed=0.7p
+.include fixture.spice
+
+.save v(ip) v(in) v(qp) v(qn)
+.control
+tran 2p 40n 34n
+set wr_singlescale
+set wr_vecnames
+wrdata tanks.txt v(ip) v(in) v(qp) v(qn)
+.endc
+.end

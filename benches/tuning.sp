@@ -1,0 +1,29 @@
+modquad tuning: band edges and code overlap, 16 short starts
+* ----------------------------------------------------------------------------
+* tuning.sp
+* Frequency at every code, varactor at both ends
+* ----------------------------------------------------------------------------
+* Each start begins with the bias already on and a 100 mV seed on both tanks,
+* so that it settles within the short run. modquad.iq refuses a record that
+* has not settled.
+.param code=0 vtune_frac=0 dvi=0.1 dvq=0.1 ten=0.1n en0=1 qlead=0 cseed=0.7p
+.include fixture.spice
+.csparam vdd={vdd}
+
+.save v(ip) v(in) v(qp) v(qn)
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code 0 1 2 3 4 5 6 7
+  alter vb2 dc = vdd * floor($code / 4)
+  alter vb1 dc = vdd * (floor($code / 2) - 2 * floor($code / 4))
+  alter vb0 dc = vdd * ($code - 2 * floor($code / 2))
+  foreach end 0 1
+    alter vvt dc = vdd * $end
+    tran 2p 12n 8n
+    wrdata tune_c{$code}_v{$end}.txt v(ip) v(in) v(qp) v(qn)
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* qvco.spice
+* Quadrature VCO top level with bias and followers
+* ----------------------------------------------------------------------------
+* IP, IN, QP and QN are the tank ports of the off-core inductors, whose
+* centre taps go to VDD.
+
+.subckt qvco VDD VSS EN IREF B2 B1 B0 VTUNE LOIP LOIN LOQP LOQN IP IN QP QN
+
+* ---------------------------------------------------------------- core
+XCORE    IP IN QP QN B2 B1 B0 VTUNE VBSW VTAIL VDD VSS    qvco_core
+
+* ---------------------------------------------------------------- bias
+XBIAS    VDD VSS EN IREF VTAIL VBSW VFOL                   bias
+
+* ---------------------------------------------------------------- LO followers
+XFOL_IP  VDD IP LOIP VFOL VSS                              follower
+XFOL_IN  VDD IN LOIN VFOL VSS                              follower
+XFOL_QP  VDD QP LOQP VFOL VSS                              follower
+XFOL_QN  VDD QN LOQN VFOL VSS                              follower
+
+.ends qvco
