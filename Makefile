@@ -7,6 +7,7 @@ export PDK       ?= ihp-sg13g2
 export PDK_ROOT  ?= /opt/pdk
 PYTHON           ?= python3
 CONFIG           := signoff/modquad.toml
+CONFIGS          := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH            ?= main
 CORNER           ?= tt
 XSCHEMRC         := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -38,7 +39,7 @@ sim: netlists
 
 # ---------------------------------------------------------------- whole sign-off
 signoff: netlists
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 ci: test signoff
 

@@ -3,7 +3,7 @@ modquad main: whole circuit from enable, code 4, Vtune at VDD/2
 * main.sp
 * Frequency and I/Q sequence after start-up
 * ----------------------------------------------------------------------------
-.param code=4 vtune_frac=0.5 dvi=1e-3 dvq=1e-3 ten=0.2n en0=0 qlead=0 cseed=0.7p
+.param code=4 vtune_frac=0.5 dvi=1e-3 dvq=1e-3 ten=0.2n en0=0 qlead=0 cseed=0.55p
 .include fixture.spice
 
 .save v(ip) v(in) v(qp) v(qn)

@@ -3,7 +3,7 @@ modquad startup: from enable with a seeded tank imbalance
 * startup.sp
 * Settling time and sequence from enable
 * ----------------------------------------------------------------------------
-.param code=4 vtune_frac=0.5 dvi=1e-3 dvq=1e-3 ten=0.2n en0=0 qlead=0 cseed=0.7p
+.param code=4 vtune_frac=0.5 dvi=1e-3 dvq=1e-3 ten=0.2n en0=0 qlead=0 cseed=0.55p
 .include fixture.spice
 .csparam ten={ten}
 .csparam qlead={qlead}

@@ -5,21 +5,20 @@ modquad tuning: band edges and code overlap, 16 short starts
 * ----------------------------------------------------------------------------
 * Each start begins with the bias already on and a 100 mV seed on both tanks,
 * so that it settles within the short run. modquad.iq refuses a record that
-* has not settled.
-.param code=0 vtune_frac=0 dvi=0.1 dvq=0.1 ten=0.1n en0=1 qlead=0 cseed=0.7p
+* has not settled. Every start is reset, because a transient that follows
+* another one in the same deck otherwise begins from a wrong operating point.
+.param code=0 vtune_frac=0 dvi=0.1 dvq=0.1 ten=0.1n en0=1 qlead=0 cseed=0.55p
 .include fixture.spice
-.csparam vdd={vdd}
 
 .save v(ip) v(in) v(qp) v(qn)
 .control
 set wr_singlescale
 set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7
-  alter vb2 dc = vdd * floor($code / 4)
-  alter vb1 dc = vdd * (floor($code / 2) - 2 * floor($code / 4))
-  alter vb0 dc = vdd * ($code - 2 * floor($code / 2))
   foreach end 0 1
-    alter vvt dc = vdd * $end
+    alterparam code = $code
+    alterparam vtune_frac = $end
+    reset
     tran 2p 12n 8n
     wrdata tune_c{$code}_v{$end}.txt v(ip) v(in) v(qp) v(qn)
     destroy all

@@ -8,40 +8,85 @@ modquad design notes
 =====================
 
 Each entry is a failure met while designing, with its cause and its fix.
+Runs named "scratch" were plain ngspice decks outside sign-off; the others
+are `signoff sim` runs of the project's benches on the schematic.
 
 1. Quadrature sequence reversed
 ===============================
 
-The first two-core transient (schematic, tt, plain ngspice deck outside
-sign-off) oscillated at 5.33 GHz with Q leading I by 90.0 degrees, from a
-seed on IP, on QP and on IP with the opposite sign. The MC gates were wired
-as the first table of the architecture (IP gated by QP, IN by QN, QP by IN,
-QN by IP). The mode that wins is the one below the sign analysis of that
-table, so the sign analysis is off by one inversion. The fix is the one the
-architecture prescribes: the MC gate pairs of both cores are swapped (IP
-gated by QN, IN by QP, QP by IP, QN by IN) and the output labels are kept.
-The same deck then gave Q lagging I by 90.0 degrees from every seed.
+The first two-core transient (scratch, tt) oscillated at 5.33 GHz with Q
+leading I by 90.0 degrees, from a seed on IP, on QP, and on IP with the
+opposite sign. The MC gates were wired as the first table of the plan (IP
+gated by QP, IN by QN, QP by IN, QN by IP). The mode that wins is the
+opposite of the one the plan derived for that wiring. The fix is the one the
+plan prescribes: the MC gate pairs of both cores are swapped (IP gated by QN,
+IN by QP, QP by IP, QN by IN), and the output labels are kept. The same deck
+then gave Q lagging I by 90.0 degrees from every seed.
 
-2. Differential coil coupling of the wrong sign
-===============================================
+2. Coil halves coupled with the wrong sign
+==========================================
 
-The first coil model coupled its two halves with k = 0.6 while both halves
-were written from the tank end to the centre tap. A differential current
-then flows through the halves in opposite senses, so the mutual inductance
-subtracted. The tank resonated near 9.4 GHz and the cores latched into a
-common-mode relaxation near 600 MHz. The second half is now written from the
-centre tap to its tank end, so the differential inductance is 1.2 nH, and a
-test of the model checks the inductance and Q at 5.3 GHz.
+The first coil model wrote both halves from the tank end to the centre tap
+and coupled them with k = 0.6. A differential current then runs through the
+halves in opposite senses, so the mutual inductance subtracted. The tank
+resonated near 9.4 GHz and the cores fell into a common-mode relaxation near
+600 MHz. The second half is now written from the centre tap to its tank end,
+and tests/test_inductor.py checks 1.2 nH and Q = 12 at 5.3 GHz.
 
 3. Too little loop gain at ss_hot
 =================================
 
-With 4.0 mA tails and 96 um MS and MC devices, the small-signal differential
-conductance of one core at ss_hot (ss, 1.14 V, 85 C, .ac at 5 GHz with the
-MC gates at AC ground) was -4.0 mS, against about 4.0 mS of tank loss at
-code 7 (coil Q 9.2, bank Q 27). A stacked pair near the triode edge gives
-less transconductance per milliampere than a plain cross-coupled pair, and
-wider devices only add capacitance at the middle node (192 um gave -5.4 mS).
-The tails were raised to 6.0 mA with 144 um MS and MC and 0.8 pF gate
-coupling capacitors, which gives -7.2 mS at the same corner. The follower
-sinks were lowered to hold the supply current inside the limit.
+With 4.0 mA tails and 96 um MS and MC, the differential conductance of one
+core at ss_hot (scratch, .ac at 5 GHz, MC gates at AC ground) was -4.0 mS,
+against about 4.0 mS of tank loss at code 7 (coil Q 9.2, bank Q 27). The
+stack sits near the triode edge, so it gives less transconductance per
+milliampere than a plain pair, and wider devices mostly add capacitance at
+the middle node (192 um gave -5.4 mS). The tails were raised to 5.9 mA with
+144 um MS and MC and 0.8 pF gate coupling capacitors, which gives about
+-7 mS at ss_hot. The follower sinks were lowered from 1.5 mA to 1.0 mA to
+keep the supply current inside its limit.
+
+4. Band centre far too low
+==========================
+
+The first whole-circuit main run at tt oscillated at 4.26 GHz. The core
+devices, the MS gate coupling and the other core's MC gates load each tank
+with far more capacitance than the first estimate. The fixed pair of the
+bank went from 270 fF to 75 fF per capacitor, which put code 4 at 5.25 GHz.
+
+5. VBSW replica without headroom
+================================
+
+With the first-cut 24 um MS, the replica had to place VBSW within 50 to
+80 mV of VDD, and its PMOS source ran out of headroom, so the tail node sat
+0.08 V below the tail's saturation voltage at ss_hot. With the 144 um MS the
+MS gate needs far less overdrive. The MS copy was resized to one 6 um finger
+(1:24), its feed to 125 uA and the triode tail copy to 1.0 um, which puts the
+tail node 0.07 to 0.15 V above saturation at the four corners (scratch DC
+sweep, now the bias bench).
+
+6. Seed larger than 1 mV
+========================
+
+The seed charge was first sized from 0.7 pF of differential tank
+capacitance, and the start-up bench at tt read 1.03 mV of seed swing at code
+4. The tank holds less than that estimate, so the seed is now sized from
+0.55 pF, below the least tank capacitance at any code and corner.
+
+7. Tuning starts from a wrong operating point
+=============================================
+
+In the first tuning deck every start after the first found no oscillation.
+A transient that follows another one in the same ngspice deck began from a
+wrong operating point (IP at -0.91 V, tail current off), because the solver
+started from the state the previous run left. Each start now sets its code
+and tuning voltage with alterparam and is reset before its transient.
+
+8. Coil-to-coil coupling 1.25 times too strong
+==============================================
+
+The first pair model coupled each half of one coil to both halves of the
+other with kc. Summed over the four pairs this is a mutual inductance of
+1.25 kc times the differential inductance, because each half is
+L/(2(1 + 0.6)). The test of the coil model caught it, and each half now
+couples with kc (1 + 0.6)/2.

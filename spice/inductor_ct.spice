@@ -22,10 +22,12 @@ CB     B  0   {cend}
 * ---------------------------------------------------------------- I and Q coils
 * Two coils two diameters apart. kc is the coupling between the coils, the
 * 0.002 at one diameter scaled by 1/d^3. Each half couples to both halves of
-* the other coil, so differential flux links differential current.
+* the other coil with khalf, chosen so that the mutual inductance between the
+* two differential coils is kc times their inductance.
 .subckt inductor_ct_pair AI BI AQ BQ CT ldiff=1.2n kct=0.6 qcoil=12 fq=5.3e9 cend=25f kc=2.5e-4
 .param lhalf = {ldiff/(2*(1+kct))}
 .param rhalf = {2*3.14159265*fq*ldiff/qcoil/2}
+.param khalf = {kc*(1+kct)/2}
 LAI    AI  NAI {lhalf}
 RAI    NAI CT  r={rhalf*(1+3.5e-3*max(temper-27,0))}
 LBI    NBI BI  {lhalf}
@@ -36,10 +38,10 @@ LBQ    NBQ BQ  {lhalf}
 RBQ    CT  NBQ r={rhalf*(1+3.5e-3*max(temper-27,0))}
 KI     LAI LBI {kct}
 KQ     LAQ LBQ {kct}
-KAA    LAI LAQ {kc}
-KBB    LBI LBQ {kc}
-KAB    LAI LBQ {kc}
-KBA    LBI LAQ {kc}
+KAA    LAI LAQ {khalf}
+KBB    LBI LBQ {khalf}
+KAB    LAI LBQ {khalf}
+KBA    LBI LAQ {khalf}
 CAI    AI  0   {cend}
 CBI    BI  0   {cend}
 CAQ    AQ  0   {cend}

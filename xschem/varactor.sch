@@ -11,13 +11,13 @@ C {iopin.sym} -220 -200 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -220 -160 0 0 {name=p2 lab=OUTN}
 C {ipin.sym} -220 -120 0 0 {name=p3 lab=VTUNE}
 C {iopin.sym} -220 -80 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1 l=0.5u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1 l=0.5u w=26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {range 1.4 LSB, 10 um2 for matching} 40 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2 l=0.5u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {range 1.6 LSB at ss, 13 um2 for matching} 40 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2 l=0.5u w=26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=VTUNE}

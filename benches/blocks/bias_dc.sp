@@ -1,87 +1,66 @@
+modquad bias: operating point of bias, cores and follower sinks
+* ----------------------------------------------------------------------------
 * bias_dc.sp
-*******************************************************************************
-* bias_dc.sp   bias block on a DC stand-in of the cores
-*******************************************************************************
-
-* ---- corner ------------------------------------------------------------------
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib   cap_typ
-.lib cornerRES.lib   res_typ
-.temp 27
-.param vdd  = 1.2
+* Bias levels, tail margin and enable time
+* ----------------------------------------------------------------------------
+* Both cores sit with their tank nodes and MC gates at VDD, as at rest before
+* the oscillation builds. Core I has a supply source of its own, which reads
+* its tail current in the transient.
 .param iref = 100u
+.csparam supply = {vdd}
 
-.include bias.spice
+* ---------------------------------------------------------------- supplies, enable and reference
+VDD      VDD       0  {vdd}
+VDDI     VDDI      0  {vdd}
+VEN      EN_SRC    0  pulse(0 {vdd} 2n 100p 100p 1 2)
+REN      EN_SRC    EN 1k
+IREF     0 IREF_SRC {iref}
+RREF     IREF_SRC  0 1meg
+VIREF    IREF_SRC  IREF 0
 
-.options num_threads=1 method=gear reltol=1e-4
-
-* ---- supplies and reference --------------------------------------------------
-VDDB   vdd_bias  0  {vdd}
-VDDC   vdd_core  0  {vdd}
-VOUT   fol_out   0  0.6
-VEN    en_source 0  PULSE(0 {vdd} 2n 100p 100p 1 2)
-REN    en_source en 1k
-IREF   0 iref_source {iref}
-RREF   iref_source 0 1meg
-VIREF  iref_source iref 0
-
-XBIAS  vdd_bias 0 en iref vtail vbsw vfol bias
-
-* ---- core stand-in, both cores on the tail gate line -------------------------
-VSENSE tail_sense 0 0
-XT1    tail_i vtail tail_sense 0 sg13_lv_nmos w=160u l=0.5u ng=40 m=1
-XMS1   mid_i1 vbsw tail_i 0 sg13_lv_nmos w=24u l=0.2u ng=4 m=1
-XMS2   mid_i2 vbsw tail_i 0 sg13_lv_nmos w=24u l=0.2u ng=4 m=1
-XMC1   vdd_core vdd_core mid_i1 0 sg13_lv_nmos w=24u l=0.2u ng=4 m=1
-XMC2   vdd_core vdd_core mid_i2 0 sg13_lv_nmos w=24u l=0.2u ng=4 m=1
-
-XT2    tail_q vtail 0 0 sg13_lv_nmos w=160u l=0.5u ng=40 m=1
-XMS3   mid_q1 vbsw tail_q 0 sg13_lv_nmos w=24u l=0.2u ng=4 m=1
-XMS4   mid_q2 vbsw tail_q 0 sg13_lv_nmos w=24u l=0.2u ng=4 m=1
-XMC3   vdd_core vdd_core mid_q1 0 sg13_lv_nmos w=24u l=0.2u ng=4 m=1
-XMC4   vdd_core vdd_core mid_q2 0 sg13_lv_nmos w=24u l=0.2u ng=4 m=1
-
-* ---- follower sinks ----------------------------------------------------------
-XS1    fol_out vfol 0 0 sg13_lv_nmos w=60u l=0.5u ng=15 m=1
-XS2    fol_out vfol 0 0 sg13_lv_nmos w=60u l=0.5u ng=15 m=1
-XS3    fol_out vfol 0 0 sg13_lv_nmos w=60u l=0.5u ng=15 m=1
-XS4    fol_out vfol 0 0 sg13_lv_nmos w=60u l=0.5u ng=15 m=1
+* ---------------------------------------------------------------- device
+XBIAS    VDD 0 EN IREF VTAIL VBSW VFOL     bias
+XCORE_I  VDDI VDDI VDD VDD VBSW VTAIL 0    core
+XCORE_Q  VDD VDD VDD VDD VBSW VTAIL 0      core
+XFOL_IP  VDD VDD LOIP VFOL 0               follower
+XFOL_IN  VDD VDD LOIN VFOL 0               follower
+XFOL_QP  VDD VDD LOQP VFOL 0               follower
+XFOL_QN  VDD VDD LOQN VFOL 0               follower
 
 .control
-set num_threads=1
 
-* ---- operating point, enabled ------------------------------------------------
+* ---------------------------------------------------------------- operating point, enabled
+alter @ven[pulse] = [ $&supply $&supply 2n 100p 100p 1 2 ]
 op
-let supply = v(vdd_bias)
-set supply = $&supply
-alter @ven[pulse] = [ $supply $supply 2n 100p 100p 1 2 ]
-op
-let tail_current = i(vsense)
-let sink_current = -i(vout)/4
-let bias_current = -i(vddb) + i(viref)
-let tail_vdsat = @n.xt1.nsg13_lv_nmos[vdss]
-let tail_margin = v(tail_i) - tail_vdsat
-echo "vtail = $&v(vtail)"
-echo "vbsw = $&v(vbsw)"
-echo "tail_node = $&v(tail_i)"
-echo "tail_vdsat = $&tail_vdsat"
-echo "tail_margin = $&tail_margin"
-echo "tail_current = $&tail_current"
-echo "sink_current = $&sink_current"
-echo "bias_current = $&bias_current"
+let tail_vdsat_v = @n.xcore_i.xmt.nsg13_lv_nmos[vdss]
+let tail_margin_v = v(xcore_i.tail) - tail_vdsat_v
+let tail_ma = 1000 * @n.xcore_i.xmt.nsg13_lv_nmos[ids]
+let sink_ma = 1000 * @n.xfol_ip.xm2.nsg13_lv_nmos[ids]
+let idd_dc_ma = -1000 * (i(vdd) + i(vddi))
+let vtail_v = v(vtail)
+let vbsw_v = v(vbsw)
+let tail_node_v = v(xcore_i.tail)
+let stack_mid_v = v(xcore_i.x1)
+echo "vtail_v = $&vtail_v"
+echo "vbsw_v = $&vbsw_v"
+echo "tail_node_v = $&tail_node_v"
+echo "stack_mid_v = $&stack_mid_v"
+echo "tail_vdsat_v = $&tail_vdsat_v"
+echo "tail_margin_v = $&tail_margin_v"
+echo "tail_ma = $&tail_ma"
+echo "sink_ma = $&sink_ma"
+echo "idd_dc_ma = $&idd_dc_ma"
 
-* ---- enable transient --------------------------------------------------------
-alter @ven[pulse] = [ 0 $supply 2n 100p 100p 1 2 ]
+* ---------------------------------------------------------------- enable transient
+alter @ven[pulse] = [ 0 $&supply 2n 100p 100p 1 2 ]
 tran 10p 14n
-let tail_current = i(vsense)
-let half_supply = $supply/2
+let tail_current = -i(vddi)
+let half_supply = supply / 2
 meas tran tail_final find tail_current at=13.9n
-let tail_90 = 0.9*tail_final
+let tail_90 = 0.9 * tail_final
 meas tran t_enable when v(en)=$&half_supply rise=1
 meas tran t_tail when tail_current=$&tail_90 rise=1
-let enable_to_90 = t_tail - t_enable
-echo "tail_final = $&tail_final"
-echo "enable_to_90 = $&enable_to_90"
-wrdata enable.txt v(en) v(vtail) v(vbsw) v(vfol) tail_current
+let enable_ns = 1e9 * (t_tail - t_enable)
+echo "enable_ns = $&enable_ns"
 .endc
 .end

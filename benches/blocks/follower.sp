@@ -1,27 +1,20 @@
+modquad follower: follower pair into one LO port
+* ----------------------------------------------------------------------------
 * follower.sp
-*******************************************************************************
-* follower.sp   follower pair into one LO port
-*******************************************************************************
+* Follower gain and input capacitance
+* ----------------------------------------------------------------------------
 
-* ---- corner ------------------------------------------------------------------
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib   cap_typ
-.lib cornerRES.lib   res_typ
-.temp 27
-.param vdd   = 1.2
 .param iref  = 100u
 .param swing = 0.25
 .param freq  = 5.5g
 
-.include bias.spice
-.include follower.spice
-.include lo_port.spice
+.include ../../spice/lo_port.spice
 
 .options num_threads=1 method=gear reltol=1e-4
 
 * ---- supplies, enable and reference ------------------------------------------
 VDD    vdd        0 {vdd}
-VDDM   vdd_mixer  0 1.2
+VDDM   vdd_mixer  0 {vdd}
 VEN    en_source  0 {vdd}
 REN    en_source en 1k
 IREF   0 iref_source {iref}

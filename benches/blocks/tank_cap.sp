@@ -1,18 +1,8 @@
-* tank_cap.sp  cap_bank and varactor admittance at 5.3 GHz
-* ==============================================================================
-
-* ------------------------------------------------------------------------------
-* Corner
-* ------------------------------------------------------------------------------
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib   cap_typ
-.lib cornerRES.lib   res_typ
-.param vdd = 1.2
-.temp 27
-
-.include /tmp/work_bank/net/cap_bank.spice
-.include /tmp/work_bank/net/varactor.spice
-
+modquad tank: cap_bank and varactor admittance at 5.3 GHz
+* ----------------------------------------------------------------------------
+* tank_cap.sp
+* Bank and varactor capacitance and Q
+* ----------------------------------------------------------------------------
 .param bit0  = 0
 .param bit1  = 0
 .param bit2  = 0
@@ -70,7 +60,6 @@ let omega = 2*pi*5.3e9
 let tune_mid = supply/2
 
 * Bank codes
-echo "bank   code        C/fF           Q"
 let code = 0
 while code < 8
   let b2 = floor(code/4)
@@ -84,7 +73,8 @@ while code < 8
   let y = -i(vbd)/v(bank_p, bank_n)
   let cdiff = imag(y)/omega*1e15
   let qdiff = imag(y)/real(y)
-  echo "bank   $&code  $&cdiff  $&qdiff"
+  echo "bank_c{$&code}_ff = $&cdiff"
+  echo "bank_q{$&code} = $&qdiff"
   let code = code + 1
 end
 alterparam bit0 = 0
@@ -92,15 +82,16 @@ alterparam bit1 = 0
 alterparam bit2 = 0
 
 * Varactor settings
-echo "varactor  vtune/V     C/fF           Q"
-foreach level 0 $&tune_mid $&supply
-  alterparam vtune = $level
+foreach level 0 1 2
+  let tune_level = $level * tune_mid
+  alterparam vtune = $&tune_level
   reset
   ac lin 1 5.3e9 5.3e9
   let y = -i(vvd)/v(var_p, var_n)
   let cdiff = imag(y)/omega*1e15
   let qdiff = imag(y)/real(y)
-  echo "varactor  $level  $&cdiff  $&qdiff"
+  echo "varactor_c{$level}_ff = $&cdiff"
+  echo "varactor_q{$level} = $&qdiff"
 end
 
 * Off switch nodes under full swing
@@ -117,6 +108,9 @@ meas tran bit2_p_max   max v(xtran.bit2_p)
 meas tran bit2_p_late  min v(xtran.bit2_p) from=8n to=10n
 let tank_diff = v(tran_p) - v(tran_n)
 meas tran tank_peak    max tank_diff from=8n to=10n
+compose off_nodes values $&bit0_p_min $&bit0_n_min $&bit1_p_min $&bit1_n_min $&bit2_p_min $&bit2_n_min
+let off_node_min_v = vecmin(off_nodes)
+echo "off_node_min_v = $&off_node_min_v"
 .endc
 
 .end

@@ -1,0 +1,138 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst
+.. Review findings on the plan and their coverage
+.. ----------------------------------------------------------------------------
+
+===========================
+modquad design review
+===========================
+
+1. First review of the plan
+===========================
+
+The plan was reviewed before any design work, by reviewers who had only the
+specification and the plan and who worked by reading and arithmetic. The
+table below gives each fault that they showed, how the plan was fixed, and
+the sign-off row, test or run that now covers it. A finding whose covering
+part is not built yet says so, and that part is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The quadrature sequence was derived with the wrong sign, so a design
+       built from it could start with Q leading at ss_hot.
+     - blocks the sequence rows
+     - MC gate wiring given as a table, with the rule to swap the MC gate
+       pairs of both cores and never the labels. The first transistor run
+       did start with Q leading, and the pairs were swapped (doc/notes.rst,
+       note 1).
+     - startup_sequence at 4 corners with both signs on each tank;
+       startup_sequence_adverse; phase_sequence_mismatch; function_quadrature
+   * - R2
+     - An .ic seed across the coil puts Q times the 1 mV into the tank.
+     - makes start-up optimistic
+     - Differential charge pulse from a bench current source at the enable
+       edge, with no coil current, sized from the least tank capacitance.
+     - own row startup_seed (startup.seed_mv at most 1 mV) at 4 corners
+   * - R3
+     - A fixed VBSW offset puts the tail in triode at ss_cold and keeps MS
+       saturated, so the coupling vanishes.
+     - blocks start-up and LO drive at ss_cold
+     - VBSW from an MS copy stacked on a triode tail copy in the bias block.
+     - bias bench (tail_margin_v, VBSW and tail current at 4 corners); main
+       at ss_cold
+   * - R4
+     - The amplitude budget used the wrong factor and too high a Q.
+     - blocks LO drive
+     - Budgets at ss_hot, code 7. The tails were later raised to 5.9 mA for
+       loop gain (doc/notes.rst, note 3).
+     - lo_drive_i, lo_drive_q at codes 0 and 7, 4 corners
+   * - R5
+     - Coil coupling of 0.002 costs k Q/m of phase error.
+     - blocks phase_error_mean
+     - Coils two diameters apart, k = 2.5e-4 in every bench.
+     - every bench uses inductor_ct_pair with kc = 2.5e-4 (tests/test_inductor.py
+       checks the coupling); the model's error against k is not built yet
+   * - R6
+     - Fixed L and W sigmas make 0.13 um devices mismatch by 1.5%.
+     - blocks phase_error_sigma
+     - L of 0.2 um or more for MS and MC, 0.5 um for the varactor.
+     - phase bench, 30 samples; the model's mismatch breakdown is not built
+       yet
+   * - R7
+     - Model inputs read by device name fail on an extracted netlist.
+     - blocks the model rows after layout
+     - All model inputs at block ports.
+     - not built yet (model)
+   * - R8
+     - Small-signal values miss the tan(theta)/(2Q) offset.
+     - blocks model_freq_agreement
+     - Theta from a one-core transient driven in quadrature.
+     - not built yet (model)
+   * - R9
+     - A coil better than Q = 12 when cold eases three rows at ss_cold.
+     - costs margin
+     - Q = 12 at 27 C and below, rising loss only above 27 C.
+     - tests/test_inductor.py at -20, 27 and 85 C
+   * - R10
+     - The tuning deck was the longest run of CI.
+     - breaks the CI time aim
+     - Short starts from a large seed.
+     - CI wall time in the README; the starts were lengthened to 12 ns by
+       case 2 of the second review
+
+2. Second review of the plan
+============================
+
+A second set of cases came from reading the plan and the specification,
+without simulation. The table gives the outcome of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Seeds in phase or in antiphase never give the Q-leading mode a head
+       start, so a start with Q leading is never tried.
+     - could hide a reversed start
+     - Starts whose Q seed leads the I seed by a quarter period (47 ps), both
+       signs, at codes 4 and 7, at every corner.
+     - own row startup_sequence_adverse
+   * - 2
+     - Tuning frequencies read before the oscillator has settled.
+     - could pass a band edge that is missed when settled
+     - modquad.iq refuses a record whose amplitude (3%) or frequency (0.3%)
+       differs between the halves of its fit window; the tuning starts run
+       12 ns from a 100 mV seed with the bias already on.
+     - tuning rows; tests/test_iq.py (unsettled record)
+   * - 3
+     - A wrong sequence at the ends of the bank passes every row.
+     - could swap I and Q in the radio
+     - Lag is measured in every tuning and LO run and held to 45 to 135
+       degrees, and the adverse start-up runs at code 7 as well.
+     - own rows tuning_sequence_low, tuning_sequence_high, lo_sequence,
+       startup_sequence_adverse
+   * - 4
+     - The phase-noise estimate leaves out tail and bias noise.
+     - could pass -102 dBc/Hz while missing it
+     - The model must add tail-current and VBSW noise from .noise with the
+       bias block, times the frequency sensitivity from transients.
+     - not built yet (model), listed in signoff/pending
+   * - 5
+     - No configuration checks the layout or simulates the extracted core.
+     - leaves the extracted rows unjudged
+     - A kind analog configuration for qvco_core with DRC and LVS, and the
+       extracted rows on its extracted netlist.
+     - not built yet (layout), listed in signoff/pending
