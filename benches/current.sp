@@ -8,8 +8,8 @@ modquad current: mean VDD current while oscillating, code 4
 
 .save v(ip) v(in) v(qp) v(qn) i(vdd)
 .control
-tran 2p 40n 34n
-meas tran idd avg i(vdd) from=36n to=40n
+tran 2p 30n 24n
+meas tran idd avg i(vdd) from=26n to=30n
 let idd_ma = -1000 * idd
 echo "idd_ma = $&idd_ma"
 set wr_singlescale

@@ -8,7 +8,7 @@ modquad lo: LO drive into the mixer ports at one bank code
 
 .save v(ip) v(in) v(qp) v(qn) v(loip) v(loin) v(loqp) v(loqn)
 .control
-tran 2p 40n 34n
+tran 2p 30n 24n
 set wr_singlescale
 set wr_vecnames
 wrdata tanks.txt v(ip) v(in) v(qp) v(qn)

@@ -8,7 +8,7 @@ modquad main: whole circuit from enable, code 4, Vtune at VDD/2
 
 .save v(ip) v(in) v(qp) v(qn)
 .control
-tran 2p 40n 34n
+tran 2p 30n 24n
 set wr_singlescale
 set wr_vecnames
 wrdata tanks.txt v(ip) v(in) v(qp) v(qn)

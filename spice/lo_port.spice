@@ -1,6 +1,7 @@
-*******************************************************************************
-* lo_port.spice   mixer LO port load, one switching quad
-*******************************************************************************
+* ----------------------------------------------------------------------------
+* lo_port.spice
+* Mixer LO port load, one switching quad
+* ----------------------------------------------------------------------------
 
 .subckt lo_port INP INN VDDM VSS
 

@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {bias.sch  tail, follower and switch-pair bias} -40 -220 0 0 0.4 0.4 {}
+T {--------------------------------------------------------
+bias.sch
+Tail, follower and switch-pair bias
+--------------------------------------------------------} -40 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -160 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -160 -60 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -160 -20 0 0 {name=p3 lab=EN}

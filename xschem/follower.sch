@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {follower.sch  LO source follower and sink} -40 -220 0 0 0.4 0.4 {}
+T {--------------------------------------------------------
+follower.sch
+LO source follower and its sink
+--------------------------------------------------------} -40 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -160 -100 0 0 {name=p1 lab=VDD}
 C {ipin.sym} -160 -60 0 0 {name=p2 lab=IN}
 C {opin.sym} -160 -20 0 0 {name=p3 lab=OUT}
@@ -15,7 +18,7 @@ C {lab_pin.sym} 140 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 140 30 0 1 {name=l3 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 140 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {gain 0.77 at ss_hot, 19 fF} 60 50 0 0 0.2 0.2 {}
+T {gain 0.78 at ss_hot, 19 fF on tank} 60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=M2 l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 1 {name=l5 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=VBN}
