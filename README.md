@@ -45,7 +45,54 @@ and the levels above them are hand-written SPICE.
 | inductor_ct | spice/inductor_ct.spice | centre-tapped tank coil, Q = 12, outside the IP |
 | lo_port | spice/lo_port.spice | one mixer LO port, the load of a follower pair, outside the IP |
 
-## 2 Ports
+## 2 Results
+
+Every figure below is from the schematic (no layout is drawn yet). It is the
+worst value at each corner of the `signoff run signoff/modquad.toml` of a
+.ci/run on a clean clone (2026-12-20, 8 cores, about 18 minutes for the whole
+run). The table was written by scripts/results_table.py from that run's
+build/signoff/modquad/spec/values.csv. The corners are tt (1.20 V, 27 C),
+ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C), with
+the kit's wcs passives at ss and bcs at ff. Rows below the supply current are
+the project's own.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| function_freq_tt | ≥ 5.1, ≤ 5.51 | GHz | 5.201 |  |  |  | schematic |
+| function_quadrature | ≥ 85, ≤ 95 | deg | 89.76 | 89.82 | 89.87 | 89.78 | schematic |
+| startup_time | ≤ 30 | ns | 6.601 | 7.146 | 8.746 | 6.73 | schematic |
+| startup_sequence | ≥ 45, ≤ 135 | deg | 89.76 | 89.82 | 89.87 | 89.78 | schematic |
+| phase_error_mean | ≥ -1, ≤ 1 | deg | -0.3147 |  |  |  | schematic |
+| phase_error_sigma | ≤ 1 | deg | 0.691 |  |  |  | schematic |
+| phase_error_sigma_stretch (stretch) | ≤ 0.5 | deg | 0.691 |  |  |  | schematic |
+| phase_sequence_mismatch | ≥ 45, ≤ 135 | deg | 88.09 |  |  |  | schematic |
+| amplitude_imbalance_sigma | ≤ 0.3 | dB | 0.04432 |  |  |  | schematic |
+| tuning_full_cap | ≤ 5.1 | GHz | 4.835 | 4.793 | 4.698 | 4.865 | schematic |
+| tuning_min_cap | ≥ 5.51 | GHz | 5.836 | 5.872 | 5.836 | 5.806 | schematic |
+| tuning_overlap | ≥ 0 | MHz | 72.39 | 67.24 | 60.67 | 84.34 | schematic |
+| lo_drive_i | ≥ 0.4 | V | 0.9819 | 0.8766 | 0.7031 | 0.9502 | schematic |
+| lo_drive_q | ≥ 0.4 | V | 0.9838 | 0.878 | 0.704 | 0.9519 | schematic |
+| supply_current | ≤ 18 | mA | 16.36 |  |  |  | schematic |
+| startup_seed | ≤ 1 | mV | 0.791 | 0.7624 | 0.765 | 0.8241 | schematic |
+| startup_sequence_adverse | ≥ 45, ≤ 135 | deg | 89.76 | 89.82 | 89.87 | 89.78 | schematic |
+| tuning_sequence_low | ≥ 45 | deg | 89.53 | 89.52 | 89.76 | 89.71 | schematic |
+| tuning_sequence_high | ≤ 135 | deg | 89.82 | 89.86 | 89.9 | 89.83 | schematic |
+| lo_sequence | ≥ 45, ≤ 135 | deg | 89.68 | 89.69 | 89.79 | 89.76 | schematic |
+| bias_tail_margin | ≥ 0.05 | V | 0.1039 | 0.07409 | 0.08507 | 0.1457 | schematic |
+
+The mismatch rows are 30 fixed-seed samples at tt. The phase error is taken at
+the LO outputs. The stretch row for phase-error sigma (0.5 degree) is missed.
+Phase noise and the model's frequency agreement are not measured, because the
+model is not built yet. The rows that the specification states for the
+extracted core are met on the schematic only. Both are listed in
+signoff/pending, with the layout, the remaining planted faults, the crossings
+run and the datasheet.
+
+The sign-off verdict of that run was SIGNOFF OPEN, with 20 of 22 rows met and
+the two model rows open, and the planted fault (MC gates of one core crossed
+back) caught by function_quadrature.
+
+## 3 Ports
 
 The top level qvco has the ports below.
 
@@ -58,10 +105,6 @@ The top level qvco has the ports below.
 | VTUNE | input | varactor control, 0 V (most capacitance) to VDD (least) |
 | LOIP, LOIN, LOQP, LOQN | output | follower outputs, each pair into one LO port |
 | IP, IN, QP, QN | inout | tank nodes, to the off-core coils whose centre taps go to VDD |
-
-## 3 Results
-
-RESULTS_PLACEHOLDER
 
 ## 4 Running it
 
