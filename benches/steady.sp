@@ -1,7 +1,7 @@
-modquad phase: I/Q phase error and LO imbalance, one mismatch sample
+modquad steady: tanks and LO outputs in steady oscillation
 * ----------------------------------------------------------------------------
-* phase.sp
-* Quadrature error and LO amplitude imbalance
+* steady.sp
+* Tank and LO waveforms after start-up
 * ----------------------------------------------------------------------------
 .param code=4 vtune_frac=0.5 dvi=1e-3 dvq=1e-3 ten=0.2n en0=0 qlead=0 cseed=0.55p
 .include fixture.spice

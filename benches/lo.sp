@@ -1,17 +1,0 @@
-modquad lo: LO drive into the mixer ports at one bank code
-* ----------------------------------------------------------------------------
-* lo.sp
-* Follower drive into the mixer LO ports
-* ----------------------------------------------------------------------------
-.param code=4 vtune_frac=0.5 dvi=1e-3 dvq=1e-3 ten=0.2n en0=0 qlead=0 cseed=0.55p
-.include fixture.spice
-
-.save v(ip) v(in) v(qp) v(qn) v(loip) v(loin) v(loqp) v(loqn)
-.control
-tran 2p 30n 24n
-set wr_singlescale
-set wr_vecnames
-wrdata tanks.txt v(ip) v(in) v(qp) v(qn)
-wrdata lo.txt v(loip) v(loin) v(loqp) v(loqn)
-.endc
-.end
