@@ -10,7 +10,6 @@ modquad follower: follower pair into one LO port
 
 .include ../../spice/lo_port.spice
 
-.options num_threads=1 method=gear reltol=1e-4
 
 * ---- supplies, enable and reference ------------------------------------------
 VDD    vdd        0 {vdd}
@@ -36,7 +35,6 @@ XFN    vdd in_n out_n vfol 0 follower
 XLO    out_p out_n vdd_mixer 0 lo_port
 
 .control
-set num_threads=1
 save in_p in_n out_p out_n vinp#branch vfol
 
 * ---- input capacitance, per pin ----------------------------------------------

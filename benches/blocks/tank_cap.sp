@@ -11,7 +11,7 @@ modquad tank: cap_bank and varactor admittance at 5.3 GHz
 .param fosc  = 5.3e9
 .csparam supply = {vdd}
 
-.options num_threads=1 method=gear reltol=1e-4 noinit
+.options noinit
 
 * ------------------------------------------------------------------------------
 * Supply
@@ -55,7 +55,6 @@ RTB  0 tran_bits 1k
 XTRAN tran_p tran_n tran_bits tran_bits tran_bits vdd 0 cap_bank
 
 .control
-set num_threads=1
 let omega = 2*pi*5.3e9
 let tune_mid = supply/2
 
