@@ -6,12 +6,11 @@
 import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass
 
 import numpy as np
 
-from modquad import iq
+from modquad import decks, iq
 
 # ---------------------------------------------------------------- settings
 OFFSET_HZ       = 1e6
@@ -26,9 +25,7 @@ VARACTOR_CELL   = "varactor"
 GATE_NETS       = ("gate_p", "gate_n")
 SWITCH_CELL     = "core"
 SWITCH_NETS     = ("gp", "gn")
-INLINED         = ("fixture.spice", "sources.spice")
 MIN_POINTS      = 3
-RUN_MINUTES     = 20
 
 # Bench parameters that a row's "at" may set, by their SIGNOFF_ names
 ROW_PARAMETERS  = ("code", "vtune_frac")
@@ -61,7 +58,7 @@ GATE_TRANSFER = "gate_transfer.txt"
 
 
 class BiasNoiseError(Exception):
-    """Missing, garbled or unusable simulation output, or a failed simulation."""
+    """Missing, garbled or unusable simulation output."""
 
 
 # ---------------------------------------------------------------- slow FM
@@ -386,76 +383,7 @@ def probe_netlist(nodes, switches):
     ]) + "\n"
 
 
-# ---------------------------------------------------------------- decks
-def render(template, header, netlist, generated, params, netlist_text=""):
-    """A bench deck with the sign-off header, netlist and parameters, includes made absolute.
-
-    generated maps the names of the files written into the run folder to their
-    paths. An include whose subcircuits the netlist already defines is left
-    out, so that a drawn cell's extracted netlist replaces its source. The
-    parameters go just before the control section, because a later .param
-    overrides the deck's defaults.
-    """
-    folder = os.path.dirname(os.path.abspath(template))
-    lines = _read(template).splitlines()
-    defined = {name.lower() for name in
-               re.findall(r"(?im)^\.subckt\s+(\S+)", re.sub(r"\n\+", " ", netlist_text))}
-
-    def expand(text_lines, base):
-        out = []
-        for row in text_lines:
-            match = re.match(r"(?i)^\s*\.include\s+(\S+)", row)
-            if not match:
-                out.append(row)
-                continue
-            name = match.group(1)
-            if name in generated:
-                out.append(f".include {generated[name]}")
-                continue
-            path = os.path.normpath(os.path.join(base, name))
-            if name.endswith(INLINED):
-                out += expand(_read(path).splitlines(), os.path.dirname(path))
-                continue
-            cells = set()
-            if defined and os.path.isfile(path):
-                cells = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", _read(path))}
-            if cells and cells <= defined:
-                out.append(f"* {name} left out, the netlist defines its cells")
-            else:
-                out.append(f".include {path}")
-        return out
-
-    body = expand(lines[1:], folder)
-    settings = [f".param {name}={value}" for name, value in params.items()]
-    place = next((index for index, row in enumerate(body)
-                  if row.strip().lower().startswith((".control", ".end"))), len(body))
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body[:place],
-                      *settings, *body[place:]]) + "\n"
-
-
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|"
-                    r"timestep too small|no such vector|interrupted due to error")
-
-
-def simulate(deck_text, folder):
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, "run.sp")
-    with open(deck, "w", encoding="ascii") as handle:
-        handle.write(deck_text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
-                              text=True, timeout=RUN_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BiasNoiseError(f"{deck}: ngspice ran longer than {RUN_MINUTES} minutes") from None
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, "run.log"), "w", encoding="ascii", errors="replace") as handle:
-        handle.write(log)
-    failure = ERRORS.search(log)
-    if done.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {done.returncode}"
-        raise BiasNoiseError(f"{deck}: ngspice failed ({reason}), see run.log")
-
-
+# ---------------------------------------------------------------- noise runs
 def write_line_netlists(root, directory, netlist_text, lines=LINES):
     """The top level with line sources, push and hold, and the gate probes."""
     top_text = _read(os.path.join(root, TOP_LEVEL))
@@ -479,13 +407,13 @@ def run_noise(directory, deck, lines=LINES):
     deck(name, mode, params) renders a deck with the top level of that mode.
     """
     rest = {f"push_{line.name}": 0 for line in lines}
-    simulate(deck("noise.sp", "push", rest), directory)
+    decks.simulate(deck("noise.sp", "push", rest), directory)
     point = read_operating_point(os.path.join(directory, "operating_point.txt"))
     missing = [line.name for line in lines if line.name not in point]
     if missing:
         raise BiasNoiseError(f"operating_point.txt lacks {', '.join(missing)}")
     held = {f"hold_{line.name}": f"{point[line.name]:.9g}" for line in lines}
-    simulate(deck("own.sp", "hold", held), directory)
+    decks.simulate(deck("own.sp", "hold", held), directory)
 
 
 def row_settings(environment):

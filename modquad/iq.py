@@ -31,6 +31,7 @@ FREQUENCY_SEARCH         = 0.02     # relative span of the frequency refinement
 TANK_COLUMNS             = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
 LO_COLUMNS               = ("v(loip)", "v(loin)", "v(loqp)", "v(loqn)")
 TUNING_CODES             = range(8)
+TUNING_LEVELS            = (0, 1)   # vtune_frac at the varactor ends
 
 
 class IQError(Exception):
@@ -440,13 +441,16 @@ def bench_phase(directory):
             "imbalance_db": imbalance_db(lo.tones["I"].amplitude, lo.tones["Q"].amplitude)}
 
 
+def tuning_record(directory, code, level):
+    return os.path.join(directory, f"tune_c{code}_v{level}.txt")
+
+
 def bench_tuning(directory):
     frequency = {}
     lags = []
     for code in TUNING_CODES:
-        for level in (0, 1):
-            path = os.path.join(directory, f"tune_c{code}_v{level}.txt")
-            frequency[code, level], lag = measure_tanks(path)
+        for level in TUNING_LEVELS:
+            frequency[code, level], lag = measure_tanks(tuning_record(directory, code, level))
             lags.append(lag)
 
     # Higher code is more capacitance, so code k+1 must reach up to code k

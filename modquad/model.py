@@ -16,7 +16,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
-from modquad import bias_noise, fingers, iq, phase_noise
+from modquad import bias_noise, decks, fingers, iq, phase_noise
 
 # ---------------------------------------------------------------- settings
 OFFSET_HZ          = 1e6
@@ -426,16 +426,16 @@ class Bench:
                  "gate_probe.spice": self.generated["gate"]}
         values = dict(self.rest, **self.settings)
         values.update(params)
-        return bias_noise.render(os.path.join(self.root, DECKS, name), self.header,
-                                 netlist or self.netlist, files, values, self.netlist_text)
+        return decks.render(os.path.join(self.root, DECKS, name), self.header,
+                            netlist or self.netlist, files, values, self.netlist_text)
 
     def run(self, jobs):
         """Run (folder, deck text) pairs, two at a time, each in its own folder."""
         def one(job):
             folder, text = job
             try:
-                bias_noise.simulate(text, os.path.join(self.directory, folder))
-            except bias_noise.BiasNoiseError as exc:
+                decks.simulate(text, os.path.join(self.directory, folder))
+            except decks.DeckError as exc:
                 raise ModelError(str(exc)) from None
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
             list(pool.map(one, jobs))
@@ -671,7 +671,7 @@ def run_model(root, directory, header, netlist, settings, corner, vdd, temperatu
         if detailed:
             _, lag_nominal = iq.measure_tanks(bench.path("nominal", "tanks.txt"))
             _, lag_step = iq.measure_tanks(bench.path("step", "tanks.txt"))
-    except (bias_noise.BiasNoiseError, iq.IQError) as exc:
+    except (bias_noise.BiasNoiseError, decks.DeckError, iq.IQError) as exc:
         raise ModelError(str(exc)) from None
 
     figures["freq_transistor_ghz"] = f_nominal / 1e9
@@ -774,7 +774,7 @@ def main(argv=None):
         corner = environment.get("SIGNOFF_CORNER", "")
         figures = run_model(os.getcwd(), directory, header, netlist, settings, corner, vdd,
                             temperature, environment.get("PDK_ROOT", "/opt/pdk"))
-    except (ModelError, bias_noise.BiasNoiseError) as exc:
+    except (ModelError, bias_noise.BiasNoiseError, decks.DeckError) as exc:
         print(f"modquad.model: error: {exc}", file=sys.stderr)
         return 1
 

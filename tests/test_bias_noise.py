@@ -325,27 +325,7 @@ def test_probe_netlist():
         bn.probe_netlist(["a", "b"], ["e", "f", "g", "h"])
 
 
-# ---------------------------------------------------------------- decks
-def test_render_places_settings_after_defaults_and_drops_drawn_cells(tmp_path):
-    (tmp_path / "core.spice").write_text(CORE)
-    (tmp_path / "other.spice").write_text(".subckt other A\n.ends\n")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title line\n.param code=4\n.include core.spice\n.include other.spice\n"
-                    ".include qvco_lines.spice\n.control\nop\n.endc\n.end\n")
-    text = bn.render(str(deck), "h.spice", "n.spice", {"qvco_lines.spice": "/run/push.spice"},
-                     {"code": "0"}, CELLS + EXTRACTED)
-    rows = text.splitlines()
-    assert rows[0] == "title line"
-    assert rows.index(".param code=0") > rows.index(".param code=4")
-    assert rows.index(".param code=0") < rows.index(".control")
-    assert f".include {tmp_path / 'core.spice'}" not in rows
-    assert f".include {tmp_path / 'other.spice'}" in rows
-    assert ".include /run/push.spice" in rows
-    kept = bn.render(str(deck), "h.spice", "n.spice", {"qvco_lines.spice": "/run/push.spice"},
-                     {}, CELLS)
-    assert f".include {tmp_path / 'core.spice'}" in kept.splitlines()
-
-
+# ---------------------------------------------------------------- row settings
 def test_row_settings():
     assert bn.row_settings({"SIGNOFF_CODE": "0", "SIGNOFF_CORNER": "tt"}) == {"code": "0"}
     assert bn.row_settings({}) == {}

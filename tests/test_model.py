@@ -6,6 +6,7 @@
 import math
 import os
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -13,7 +14,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from modquad import model  # noqa: E402
+from modquad import decks, model  # noqa: E402
 
 COIL = model.Coil(inductance=1.2e-9, resistance=3.33, end_capacitance=12.5e-15)
 
@@ -319,3 +320,23 @@ def test_main_fails_without_the_header(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert model.main(["--dir", str(tmp_path)]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_failed_simulation_becomes_a_model_error(monkeypatch, tmp_path):
+    def simulate(text, folder):
+        raise decks.DeckError(f"{folder}/run.sp: ngspice failed (Timestep too small)")
+    monkeypatch.setattr(decks, "simulate", simulate)
+    bench = types.SimpleNamespace(directory=str(tmp_path))
+    with pytest.raises(model.ModelError, match="ngspice failed"):
+        model.Bench.run(bench, [("nominal", "title\n.end\n")])
+
+
+def test_main_fails_when_a_deck_cannot_be_rendered(monkeypatch, tmp_path, capsys):
+    def run_model(*arguments):
+        raise decks.DeckError("benches/model/none.sp: file not found")
+    monkeypatch.setattr(model, "run_model", run_model)
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    assert model.main(["--dir", str(tmp_path)]) == 1
+    assert "none.sp: file not found" in capsys.readouterr().err

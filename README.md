@@ -178,6 +178,12 @@ python3 that refuses pip is enough, because only its venv module is used.
 make venv && make sim BENCH=main CORNER=tt
 ```
 
+The tuning bench is the command modquad.tuning. It renders
+benches/tuning.sp once for each bank code, runs the eight decks four at a
+time, each in its own folder (code0 to code7), and moves the sixteen
+records up into the run folder, where `python -m modquad.iq tuning` can
+read them again.
+
 Run the tests and the whole sign-off (this is the test command that CI runs):
 
 ```
