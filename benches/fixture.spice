@@ -11,7 +11,7 @@
 .include ../spice/qvco.spice
 
 * ---------------------------------------------------------------- device and loads
-XDUT     VDD 0 EN IREF B2 B1 B0 VTUNE LOIP LOIN LOQP LOQN IP IN QP QN    qvco
+XDUT     VDD 0 PD EN IREF B2 B1 B0 VTUNE LOIP LOIN LOQP LOQN IP IN QP QN    qvco
 XCOIL    IP IN QP QN VDD                                                inductor_ct_pair
 XLO_I    LOIP LOIN VDDM 0                                               lo_port
 XLO_Q    LOQP LOQN VDDM 0                                               lo_port
@@ -24,8 +24,13 @@ VDDM     VDDM  0  {vdd}
 VEN      EN_SRC 0 pulse({en0*vdd} {vdd} {ten} 100p 100p 1 2)
 REN      EN_SRC EN 1k
 
+* ---------------------------------------------------------------- power-down, low unless a deck alters its pulse
+VPD      PD_SRC 0 pulse(0 0 1 100p 100p 1 2)
+RPD      PD_SRC PD 1k
+
 * ---------------------------------------------------------------- reference current, 100 uA with 1 MOhm
-IREF     0 IREF 100u
+* A mode bench alters the pulse so that IREF is zero while PD is high.
+IREF     0 IREF pulse(100u 100u 1 100p 100p 1 2)
 RREF     IREF 0 1meg
 
 * ---------------------------------------------------------------- bank code and tuning voltage

@@ -20,7 +20,7 @@ IREF   0 iref_source {iref}
 RREF   iref_source 0 1meg
 VIREF  iref_source iref 0
 
-XBIAS  vdd 0 en iref vtail vbsw vfol bias
+XBIAS  vdd 0 0 en iref vtail vbsw vfol awake bias
 CTAIL  vtail 0 1p
 
 * ---- differential drive, 0.5 V peak between the pins -------------------------
@@ -30,8 +30,8 @@ RSP    source_p in_p 50
 RSN    source_n in_n 50
 
 * ---- followers and load ------------------------------------------------------
-XFP    vdd in_p out_p vfol 0 follower
-XFN    vdd in_n out_n vfol 0 follower
+XFP    vdd in_p out_p vfol awake 0 follower
+XFN    vdd in_n out_n vfol awake 0 follower
 XLO    out_p out_n vdd_mixer 0 lo_port
 
 .control

@@ -22,13 +22,13 @@ RREF     IREF_SRC  0 1meg
 VIREF    IREF_SRC  IREF 0
 
 * ---------------------------------------------------------------- device
-XBIAS    VDD 0 EN IREF VTAIL VBSW VFOL     bias
+XBIAS    VDD 0 0 EN IREF VTAIL VBSW VFOL AWAKE     bias
 XCORE_I  VDD VDD VDD VDD VBSW VTAIL 0      core
 XCORE_Q  VDD VDD VDD VDD VBSW VTAIL 0      core
-XFOL_IP  VDD VDD LOIP VFOL 0               follower
-XFOL_IN  VDD VDD LOIN VFOL 0               follower
-XFOL_QP  VDD VDD LOQP VFOL 0               follower
-XFOL_QN  VDD VDD LOQN VFOL 0               follower
+XFOL_IP  VDD VDD LOIP VFOL AWAKE 0         follower
+XFOL_IN  VDD VDD LOIN VFOL AWAKE 0         follower
+XFOL_QP  VDD VDD LOQP VFOL AWAKE 0         follower
+XFOL_QN  VDD VDD LOQN VFOL AWAKE 0         follower
 
 .save v(vtail) v(xbias.drive) v(vdd)
 .control

@@ -22,7 +22,7 @@ modquad tank: cap_bank and varactor admittance at 5.3 GHz
 * Supply
 * ------------------------------------------------------------------------------
 VDD  vdd 0 {vdd}
-XMID vdd vvg vplate 0 midrail
+XMID vdd 0 vvg vplate 0 midrail
 
 * ------------------------------------------------------------------------------
 * Bank, AC

@@ -11,7 +11,7 @@
 .include qvco_lines.spice
 
 * ---------------------------------------------------------------- device and loads
-XDUT     VDD 0 EN IREF B2 B1 B0 VTUNE LOIP LOIN LOQP LOQN IP IN QP QN    qvco
+XDUT     VDD 0 PD EN IREF B2 B1 B0 VTUNE LOIP LOIN LOQP LOQN IP IN QP QN    qvco
 XLO_I    LOIP LOIN VDDM 0                                               lo_port
 XLO_Q    LOQP LOQN VDDM 0                                               lo_port
 
@@ -22,6 +22,9 @@ VDDM     VDDM   0      {vdd}
 * ---------------------------------------------------------------- enable, 1 kOhm and 100 ps edges
 VEN      EN_SRC 0 pulse({en0*vdd} {vdd} {ten} 100p 100p 1 2)
 REN      EN_SRC EN 1k
+
+* ---------------------------------------------------------------- power-down, held low
+VPD      PD     0      0
 
 * ---------------------------------------------------------------- reference current, 100 uA with 1 MOhm
 IREF     0 IREF 100u

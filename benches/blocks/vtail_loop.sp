@@ -1,0 +1,67 @@
+modquad vtail_loop: loop gain of the reference loop, EN low and high
+* ----------------------------------------------------------------------------
+* vtail_loop.sp
+* Phase margin of the reference device loop through RF
+* ----------------------------------------------------------------------------
+* The loop is opened at the reference device's gate by the 0 V probe Vref in
+* the bias cell. The gate is a capacitive load, so one voltage injection gives
+* the loop gain. Both cores load VTAIL as in the bias bench, with their tank
+* nodes and MC gates at VDD.
+.param iref = 100u
+.csparam supply = {vdd}
+
+* The core is a leaf of the drawn core, so its schematic is included here and
+* the bench stays a schematic block bench.
+.include ../../build/xschem/core.spice
+
+* ---------------------------------------------------------------- supplies, enable and reference
+VDD      VDD       0  {vdd}
+VEN      EN_SRC    0  dc 0
+REN      EN_SRC    EN 1k
+IREF     0 IREF_SRC {iref}
+RREF     IREF_SRC  0 1meg
+VIREF    IREF_SRC  IREF 0
+
+* ---------------------------------------------------------------- device and loads
+XBIAS    VDD 0 0 EN IREF VTAIL VBSW VFOL AWAKE     bias
+XCORE_I  VDD VDD VDD VDD VBSW VTAIL 0      core
+XCORE_Q  VDD VDD VDD VDD VBSW VTAIL 0      core
+XFOL_IP  VDD VDD LOIP VFOL AWAKE 0         follower
+XFOL_IN  VDD VDD LOIN VFOL AWAKE 0         follower
+XFOL_QP  VDD VDD LOQP VFOL AWAKE 0         follower
+XFOL_QN  VDD VDD LOQN VFOL AWAKE 0         follower
+
+.control
+set units = degrees
+alter @v.xbias.vref[acmag] = 1
+
+* ---------------------------------------------------------------- EN low, then EN high
+foreach level 0 1
+  set state = low
+  if $level = 1
+    set state = high
+    alter @ven[dc] = $&supply
+  end
+  ac dec 50 10 100meg
+  let tloop = -v(vtail) / v(xbias.reference_gate)
+  let tmag = mag(tloop)
+  let tphase = cph(tloop)
+  let dc_gain_db = db(tmag[0])
+  meas ac ugf when tmag=1 fall=1
+  meas ac phase_at_ugf find tphase at=ugf
+  let pm = 180 + phase_at_ugf
+  let ugf_khz = ugf / 1e3
+  echo "pm_en_{$state}_deg = $&pm"
+  echo "ugf_en_{$state}_khz = $&ugf_khz"
+  echo "dc_gain_en_{$state}_db = $&dc_gain_db"
+  set margin_{$state} = $&pm
+end
+
+* ---------------------------------------------------------------- worst of both
+let phase_margin_deg = $margin_low
+if $margin_high lt $margin_low
+  let phase_margin_deg = $margin_high
+end
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end
