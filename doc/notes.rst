@@ -576,3 +576,81 @@ charge part halves with the capacitance. With CK at 0.55 pF the step read
 -11.7 mV. CK is now 0.35 pF (15 um square), which gives +0.7, +1.5, +2.2
 and -3.0 mV. At ff_hot the VTAIL pushing turns -3.0 mV into about 7 MHz,
 which settles with the line's time constant of about 110 us.
+
+29. VBSW buffer conducting in sleep
+===================================
+
+The first sleep operating point (scratch deck at tt, tank ports at VDD, PD
+high) drew 490 uA. The buffer's gate node had been pulled to VSS and its
+pull node to VDD, so the PMOS follower saw VDD on the pull side and 0 V on
+its gate and conducted 176 uA into the output pull-down, while the
+pull-up, whose gate sat half way, fought the same pull-down with the rest.
+The buffer's gate node is now pulled to VDD in sleep, which turns the
+follower off from either side. The same deck then read 0.16 uA.
+
+30. Ready current over 0.70 mA with the exact mirror
+====================================================
+
+With the reference gate on the filtered line, the tail leakage no longer
+lowers VTAIL by 7 mV, and every mirror branch carries its full current.
+The scratch ready current at tt rose from 0.696 to 0.710 mA, over the
+0.70 mA row. The follower sink reference branch (100 uA) fed the sink line
+only through a switch that EN opens, so it ran for nothing in standby. An
+NMOS switch driven by the internal enable now sits in that branch. The
+sleep bench reads 0.53 to 0.63 mA at the four corners.
+
+31. Sleep current over 1 uA at ff_hot
+=====================================
+
+The sleep current row is missed at ff_hot. Two attempts were made, each a
+scratch deck of the whole circuit with the tank ports at VDD and EN low at
+ff_hot, and then the sleep bench:
+
+1. Every bias branch switched off, with the midrail divider opened at its
+   top: 6.4 uA. The two cores' stacks drew 3.2 uA and the four follower
+   sinks 2.3 uA. A follower's input sits at VDD through the coil, so its
+   sink (40/0.5 um, gate at VSS) carries the DIBL leakage of a 1 V drain.
+2. A 40/0.13 um NMOS foot under each follower sink, off in sleep through a
+   new bias output AWAKE, with a 1:10 copy under the sink reference diode:
+   4.25 uA, and 4.34 uA in the sleep bench once the keeper of note 32 took
+   its 0.1 uA. The sinks then leak 37 nA each.
+
+What remains is the subthreshold current of the two cores, 1.6 uA each:
+VDD reaches each tank node through its coil, MC is on because its gate is
+the other tank at VDD, and MS and the tail are off with their gates at
+VSS. No line outside the drawn core can lower it further, since VBSW and
+VTAIL already sit at VSS. A footer under the tails or longer MS devices
+would be a change of the drawn core, which this step does not make, so no
+third attempt was made here. The row stays open at ff_hot with 4.3 uA,
+and is met at the other corners (0.1 uA at tt, 1 nA at ss_cold,
+0.3 uA at ss_hot).
+
+32. Varactor gates late after wake at ss_cold
+=============================================
+
+The first wake bench at ss_cold put the varactor gates 12.8 us after PD
+low, against 10 us. Through sleep the keeper held VVG 25 mV above its RUN
+value, and the gates, behind 1 MOhm, settle with about 4 us at that corner.
+The charge shared between VVG and the discharged divider at the moment
+the switch closes was suspected first, and a delay now closes the switch
+about 250 ns after the divider has settled, but the figure did not move.
+The cause was the keeper's top device, whose n-well had been tied to its
+drain instead of VDD, so its source junction was forward biased and the
+upper half of the keeper ran stronger than the lower. With the well on
+VDD the gates hold within a few millivolts through sleep, and the wake
+bench reads 1.5 to 4.5 us at the four corners. This slip is kept as the
+planted fault keeper_well_on_drain.
+
+33. Enable step on VTAIL with the reference loop
+================================================
+
+The bias bench read the VTAIL step 40 ns after enable as +4.1, +2.6 and
++6.2 mV at tt, ss_cold and ff_hot with the reference loop, against -3 to
++2 mV before. The transient itself had not changed: a copy of the old bias
+block in the same deck stepped by the same +4.1 mV at tt. The old block's
+ready and enabled operating points differed by the tail leakage through
+RF (3.4 mV at tt), which the cancelling capacitor had been sized to meet.
+With the loop both operating points sit within 0.2 mV, so the whole
+channel charge shows. CK went from 0.35 to 0.8 pF (23 um square), and the
+step now reads -0.9, -2.1, -0.4 and +1.0 mV at tt, ss_cold, ss_hot and
+ff_hot, which the loop removes with its time constant of 3 to 6 us.

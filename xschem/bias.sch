@@ -184,10 +184,10 @@ C {lab_pin.sym} 100 2600 0 0 {name=l100 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 140 2630 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 2600 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {20 pF, lowers loop gain at 1 MHz} 60 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 2600 0 0 {name=CK model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 2600 0 0 {name=CK model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 460 2570 0 1 {name=l103 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 460 2630 0 1 {name=l104 sig_type=std_logic lab=VTAIL}
-T {0.35 pF, cancels tail channel charge at enable} 400 2650 0 0 0.2 0.2 {}
+T {0.8 pF, cancels tail channel charge at enable} 400 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2600 0 0 {name=M24 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2570 0 1 {name=l105 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 780 2600 0 0 {name=l106 sig_type=std_logic lab=fast}
