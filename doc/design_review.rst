@@ -495,3 +495,78 @@ about 4.7 dB at tt) sound.
      - a small term missing (under 0.5 dB)
      - Not added, and listed among the datasheet's limitations.
      - datasheet, limitations
+
+8. Review of the plan for modes and the drawn periphery
+=======================================================
+
+After the specification was signed off, the plan gained sleep and wake,
+the drawn periphery with the assembled macro, and a low-power mode. One
+fresh reviewer read the specification, the whole plan with these new parts
+and the netlists of the bias block, midrail, bank bias and follower, and
+worked the cases by hand from the kit's resistor, capacitor and oxide
+values. The plan was fixed before sleep and wake were built. The table
+gives each fault shown and the run that covers it now. W3 and W5 belong to
+later steps of the plan: W5 to the drawn periphery and the assembled
+macro, whose whole-circuit rows will run on the extracted assembly, and W3
+to the low-power mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A switch across the 1 MOhm VTAIL filter lands VTAIL on the IREF
+       diode, but the settled VTAIL sits 7 to 10 mV lower at ff_hot (about
+       10 nA of tail gate leakage through RF) and relaxes with 78 us.
+     - wake_time unmeetable at ff_hot
+     - The reference device's gate sits on VTAIL and RF inside its loop,
+       so the leakage lifts only the IREF pin. A 20 pF gate capacitor on
+       the pin keeps the reference noise at 1 MHz where the diode had it.
+       With a fast path across RF for the first microseconds, VTAIL is in
+       its 0.5 mV band about 2 us after PD low.
+     - wake_time and vtail_loop_margin at 4 corners; pn_tail and
+       pn_tail_code0 at 4 corners
+   * - W2
+     - The wake rows watched nodes that do not set the frequency: EN low
+       holds VBSW at VSS, and the varactor gates behind 1 MOhm and 3.3 pF
+       need about 17 us from 0 V.
+     - wake_time passes while the frequency still moves
+     - The wake bench watches VTAIL, the buffer output with EN low, VBSW
+       with EN high under the MS gate networks, the four varactor gates on
+       the extracted core and VPLATE. A keeper holds VVG through sleep
+       behind a switch, so the gates need no fast path inside the drawn
+       core.
+     - wake_time at 4 corners; planted fault keeper_well_on_drain
+   * - W3
+     - A low-power mode that lowers VTAIL moves both tails and the VBSW
+       buffer through the filters, so whole-circuit runs of CI length would
+       not see the mode.
+     - LP rows would pass untested
+     - The low-power mode comes after the drawn IP. Every LP edge is then a
+       wake event, and its rows start from the bias block's end points.
+     - the LP rows, when the mode is built
+   * - W4
+     - The 150,000 um2 area aim needs a denser VTAIL filter than MIM. The
+       thick-oxide gate is depleted at this gate voltage, and an LV gate
+       leaks through RF.
+     - area aim missed, or ff_hot rows fail with a MOS filter
+     - The filter stays 100 pF of MIM (67,300 um2). An LV NMOS gate gives
+       10.5 to 12.1 fF/um2 between 0.45 and 0.6 V (scratch .ac of a
+       10/10 um device at the four corners) and leaks about 18 pA/um2 at
+       ff_hot, so 100 pF would leak 150 nA. Its shot noise exceeds the
+       thermal noise current of RF and would add about 4 dB to the VTAIL
+       term, where pn_tail_code0 at ff_hot holds 0.3 dB of margin.
+     - pn_tail_code0 at ff_hot; the area section of the datasheet
+   * - W5
+     - With only the leaves listed, no whole-circuit row sees the wiring of
+       the assembly (15 to 30 fF on each LO line, the tank taps to the
+       followers).
+     - LO drive and phase_error_mean unverified on the drawn IP
+     - The assembled macro takes the place of its leaves in the sign-off
+       configuration once it is drawn, with symmetry rows on the assembly.
+     - every whole-circuit row on the extracted assembly, when it is drawn
