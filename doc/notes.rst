@@ -602,9 +602,9 @@ sleep bench reads 0.53 to 0.63 mA at the four corners.
 31. Sleep current over 1 uA at ff_hot
 =====================================
 
-The sleep current row is missed at ff_hot. Two attempts were made, each a
-scratch deck of the whole circuit with the tank ports at VDD and EN low at
-ff_hot, and then the sleep bench:
+The sleep current row is missed at ff_hot. Three attempts were made, each a
+scratch operating point of the whole circuit with PD high, the tank ports
+at VDD and EN low at ff_hot, and then the sleep bench:
 
 1. Every bias branch switched off, with the midrail divider opened at its
    top: 6.4 uA. The two cores' stacks drew 3.2 uA and the four follower
@@ -614,16 +614,21 @@ ff_hot, and then the sleep bench:
    new bias output AWAKE, with a 1:10 copy under the sink reference diode:
    4.25 uA, and 4.34 uA in the sleep bench once the keeper of note 32 took
    its 0.1 uA. The sinks then leak 37 nA each.
+3. A device-by-device list of the drain currents showed 1.1 uA outside the
+   cores. The VBSW buffer sink (46.8/2 um, gate at VSS) leaked 465 nA,
+   because its drain is held at VDD to keep the buffer's pull-up off. It
+   now has a 48/0.13 um foot, and the shift sink a 1:12 copy, both off in
+   sleep, and the midrail's top switch went from 20/0.13 to 40/0.3 um:
+   3.74 uA. Outside the cores 0.51 uA remains, from the keeper, the four
+   followers and the buffer's pull-up and pull-down.
 
 What remains is the subthreshold current of the two cores, 1.6 uA each:
 VDD reaches each tank node through its coil, MC is on because its gate is
 the other tank at VDD, and MS and the tail are off with their gates at
 VSS. No line outside the drawn core can lower it further, since VBSW and
 VTAIL already sit at VSS. A footer under the tails or longer MS devices
-would be a change of the drawn core, which this step does not make, so no
-third attempt was made here. The row stays open at ff_hot with 4.3 uA,
-and is met at the other corners (0.1 uA at tt, 1 nA at ss_cold,
-0.3 uA at ss_hot).
+would be a change of the drawn core, which this step does not make. The
+row stays open at ff_hot with 3.8 uA in the sleep bench, and is met at the other corners.
 
 32. Varactor gates late after wake at ss_cold
 =============================================

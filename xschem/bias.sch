@@ -284,7 +284,7 @@ C {lab_pin.sym} 440 4420 0 0 {name=l162 sig_type=std_logic lab=replica_gate}
 C {lab_pin.sym} 480 4450 0 1 {name=l163 sig_type=std_logic lab=replica_gate}
 C {lab_pin.sym} 480 4420 0 1 {name=l164 sig_type=std_logic lab=VDD}
 T {wide, low Vdsat} 400 4470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 4420 0 0 {name=M39 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 4420 0 0 {name=M56 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 4390 0 1 {name=l165 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 4420 0 0 {name=l166 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 820 4450 0 1 {name=l167 sig_type=std_logic lab=replica_gate}
@@ -317,108 +317,120 @@ T {buffer follower copy at 1:12} 740 4730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 4680 0 0 {name=M44 w=3.9u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 4650 0 1 {name=l185 sig_type=std_logic lab=shift}
 C {lab_pin.sym} 1120 4680 0 0 {name=l186 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 1160 4710 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 4710 0 1 {name=l187 sig_type=std_logic lab=shift_foot}
 C {lab_pin.sym} 1160 4680 0 1 {name=l188 sig_type=std_logic lab=VSS}
 T {shift sink, 1:12 of the buffer sink} 1080 4730 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 120 4940 0 0 {name=RG model=rhigh w=0.5u l=340u b=0 m=1 body=VSS spiceprefix=X}
-C {lab_pin.sym} 120 4910 0 1 {name=l189 sig_type=std_logic lab=shift}
-C {lab_pin.sym} 120 4970 0 1 {name=l190 sig_type=std_logic lab=gate_filtered}
-T {1 MOhm} 60 4990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 4940 0 0 {name=CG model=cap_cmim w=58u l=58u m=3 spiceprefix=X}
-C {lab_pin.sym} 460 4910 0 1 {name=l191 sig_type=std_logic lab=gate_filtered}
-C {lab_pin.sym} 460 4970 0 1 {name=l192 sig_type=std_logic lab=VSS}
-T {15 pF MIM, pole 11 kHz} 400 4990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 4940 0 0 {name=M45 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 4910 0 1 {name=l193 sig_type=std_logic lab=shift}
-C {lab_pin.sym} 780 4940 0 0 {name=l194 sig_type=std_logic lab=fast}
-C {lab_pin.sym} 820 4970 0 1 {name=l195 sig_type=std_logic lab=gate_filtered}
-C {lab_pin.sym} 820 4940 0 1 {name=l196 sig_type=std_logic lab=VSS}
-T {fast path across RG} 740 4990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 4940 0 0 {name=M46 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 4910 0 1 {name=l197 sig_type=std_logic lab=gate_filtered}
-C {lab_pin.sym} 1120 4940 0 0 {name=l198 sig_type=std_logic lab=fastb}
-C {lab_pin.sym} 1160 4970 0 1 {name=l199 sig_type=std_logic lab=shift}
-C {lab_pin.sym} 1160 4940 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 4940 0 0 {name=M39 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 4910 0 1 {name=l189 sig_type=std_logic lab=shift_foot}
+C {lab_pin.sym} 100 4940 0 0 {name=l190 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 140 4970 0 1 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 4940 0 1 {name=l192 sig_type=std_logic lab=VSS}
+T {1:12 copy of the buffer sink foot} 60 4990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 460 4940 0 0 {name=RG model=rhigh w=0.5u l=340u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 460 4910 0 1 {name=l193 sig_type=std_logic lab=shift}
+C {lab_pin.sym} 460 4970 0 1 {name=l194 sig_type=std_logic lab=gate_filtered}
+T {1 MOhm} 400 4990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 4940 0 0 {name=CG model=cap_cmim w=58u l=58u m=3 spiceprefix=X}
+C {lab_pin.sym} 800 4910 0 1 {name=l195 sig_type=std_logic lab=gate_filtered}
+C {lab_pin.sym} 800 4970 0 1 {name=l196 sig_type=std_logic lab=VSS}
+T {15 pF MIM, pole 11 kHz} 740 4990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 4940 0 0 {name=M45 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 4910 0 1 {name=l197 sig_type=std_logic lab=shift}
+C {lab_pin.sym} 1120 4940 0 0 {name=l198 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1160 4970 0 1 {name=l199 sig_type=std_logic lab=gate_filtered}
+C {lab_pin.sym} 1160 4940 0 1 {name=l200 sig_type=std_logic lab=VSS}
 T {fast path across RG} 1080 4990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 5200 0 0 {name=M47 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 140 5170 0 1 {name=l201 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 100 5200 0 0 {name=l202 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 140 5230 0 1 {name=l203 sig_type=std_logic lab=gate_filtered}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 5200 0 0 {name=M46 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 5170 0 1 {name=l201 sig_type=std_logic lab=gate_filtered}
+C {lab_pin.sym} 100 5200 0 0 {name=l202 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 140 5230 0 1 {name=l203 sig_type=std_logic lab=shift}
 C {lab_pin.sym} 140 5200 0 1 {name=l204 sig_type=std_logic lab=VDD}
-T {holds the buffer off in sleep} 60 5250 0 0 0.2 0.2 {}
+T {fast path across RG} 60 5250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 5200 0 0 {name=M47 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 5170 0 1 {name=l205 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440 5200 0 0 {name=l206 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 480 5230 0 1 {name=l207 sig_type=std_logic lab=gate_filtered}
+C {lab_pin.sym} 480 5200 0 1 {name=l208 sig_type=std_logic lab=VDD}
+T {holds the buffer off in sleep} 400 5250 0 0 0.2 0.2 {}
 T {--------------------------------------------------------
 VBSW buffer and port switch
 --------------------------------------------------------} 40 5610 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 5720 0 0 {name=M48 w=240u l=1u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 140 5690 0 1 {name=l205 sig_type=std_logic lab=follower_source}
-C {lab_pin.sym} 100 5720 0 0 {name=l206 sig_type=std_logic lab=gate_filtered}
-C {lab_pin.sym} 140 5750 0 1 {name=l207 sig_type=std_logic lab=pull}
-C {lab_pin.sym} 140 5720 0 1 {name=l208 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 5690 0 1 {name=l209 sig_type=std_logic lab=follower_source}
+C {lab_pin.sym} 100 5720 0 0 {name=l210 sig_type=std_logic lab=gate_filtered}
+C {lab_pin.sym} 140 5750 0 1 {name=l211 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 140 5720 0 1 {name=l212 sig_type=std_logic lab=VDD}
 T {buffer follower, low flicker} 60 5770 0 0 0.2 0.2 {}
 C {devices/ammeter.sym} 460 5720 0 0 {name=Vloop savecurrent=false spice_ignore=0 lvs_ignore=short}
-C {lab_pin.sym} 460 5690 0 1 {name=l209 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 460 5750 0 1 {name=l210 sig_type=std_logic lab=follower_source}
+C {lab_pin.sym} 460 5690 0 1 {name=l213 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 460 5750 0 1 {name=l214 sig_type=std_logic lab=follower_source}
 T {loop probe, 0 V, short in layout} 400 5770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 5720 0 0 {name=M49 w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 5690 0 1 {name=l211 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 780 5720 0 0 {name=l212 sig_type=std_logic lab=pull}
-C {lab_pin.sym} 820 5750 0 1 {name=l213 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 820 5720 0 1 {name=l214 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 5690 0 1 {name=l215 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 5720 0 0 {name=l216 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 820 5750 0 1 {name=l217 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 820 5720 0 1 {name=l218 sig_type=std_logic lab=VDD}
 T {buffer pull-up, mA at enable} 740 5770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 5720 0 0 {name=M50 w=46.8u l=2u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1160 5690 0 1 {name=l215 sig_type=std_logic lab=pull}
-C {lab_pin.sym} 1120 5720 0 0 {name=l216 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 1160 5750 0 1 {name=l217 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1160 5720 0 1 {name=l218 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 5690 0 1 {name=l219 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 1120 5720 0 0 {name=l220 sig_type=std_logic lab=VTAIL}
+C {lab_pin.sym} 1160 5750 0 1 {name=l221 sig_type=std_logic lab=pull_foot}
+C {lab_pin.sym} 1160 5720 0 1 {name=l222 sig_type=std_logic lab=VSS}
 T {360 uA, gate on filtered line} 1080 5770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 120 5980 0 0 {name=CY model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
-C {lab_pin.sym} 120 5950 0 1 {name=l219 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 120 6010 0 1 {name=l220 sig_type=std_logic lab=pull}
-T {3 pF, dominant pole of the buffer loop} 60 6030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 5980 0 0 {name=CX model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 460 5950 0 1 {name=l221 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 460 6010 0 1 {name=l222 sig_type=std_logic lab=VSS}
-T {1 pF, holds drive at enable} 400 6030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 5980 0 0 {name=CKY model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 5950 0 1 {name=l223 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 800 6010 0 1 {name=l224 sig_type=std_logic lab=pull}
-T {kicks pull-up on at enable} 740 6030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 5980 0 0 {name=M51 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 5950 0 1 {name=l225 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 5980 0 0 {name=l226 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 1160 6010 0 1 {name=l227 sig_type=std_logic lab=pull}
-C {lab_pin.sym} 1160 5980 0 1 {name=l228 sig_type=std_logic lab=VDD}
-T {pull-up off in sleep} 1080 6030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 6240 0 0 {name=M52 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 140 6210 0 1 {name=l229 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 100 6240 0 0 {name=l230 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 140 6270 0 1 {name=l231 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 140 6240 0 1 {name=l232 sig_type=std_logic lab=VSS}
-T {buffer output to VSS in sleep} 60 6290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 6240 0 0 {name=M53 w=80u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 6210 0 1 {name=l233 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 440 6240 0 0 {name=l234 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 480 6270 0 1 {name=l235 sig_type=std_logic lab=VBSW}
-C {lab_pin.sym} 480 6240 0 1 {name=l236 sig_type=std_logic lab=VDD}
-T {port switch, low Ron noise} 400 6290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 6240 0 0 {name=M54 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 6210 0 1 {name=l237 sig_type=std_logic lab=VBSW}
-C {lab_pin.sym} 780 6240 0 0 {name=l238 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 820 6270 0 1 {name=l239 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 6240 0 1 {name=l240 sig_type=std_logic lab=VSS}
-T {MS gates to VSS in standby} 740 6290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 5980 0 0 {name=M55 w=48u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 5950 0 1 {name=l223 sig_type=std_logic lab=pull_foot}
+C {lab_pin.sym} 100 5980 0 0 {name=l224 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 140 6010 0 1 {name=l225 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 5980 0 1 {name=l226 sig_type=std_logic lab=VSS}
+T {foot, stacks the sink leakage in sleep} 60 6030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 460 5980 0 0 {name=CY model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 460 5950 0 1 {name=l227 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 6010 0 1 {name=l228 sig_type=std_logic lab=pull}
+T {3 pF, dominant pole of the buffer loop} 400 6030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 5980 0 0 {name=CX model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 5950 0 1 {name=l229 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 800 6010 0 1 {name=l230 sig_type=std_logic lab=VSS}
+T {1 pF, holds drive at enable} 740 6030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 5980 0 0 {name=CKY model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 5950 0 1 {name=l231 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1140 6010 0 1 {name=l232 sig_type=std_logic lab=pull}
+T {kicks pull-up on at enable} 1080 6030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 6240 0 0 {name=M51 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 6210 0 1 {name=l233 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 6240 0 0 {name=l234 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 140 6270 0 1 {name=l235 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 140 6240 0 1 {name=l236 sig_type=std_logic lab=VDD}
+T {pull-up off in sleep} 60 6290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 6240 0 0 {name=M52 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 6210 0 1 {name=l237 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 440 6240 0 0 {name=l238 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 480 6270 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 6240 0 1 {name=l240 sig_type=std_logic lab=VSS}
+T {buffer output to VSS in sleep} 400 6290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 6240 0 0 {name=M53 w=80u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 6210 0 1 {name=l241 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 780 6240 0 0 {name=l242 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 820 6270 0 1 {name=l243 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 820 6240 0 1 {name=l244 sig_type=std_logic lab=VDD}
+T {port switch, low Ron noise} 740 6290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 6240 0 0 {name=M54 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 6210 0 1 {name=l245 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 1120 6240 0 0 {name=l246 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1160 6270 0 1 {name=l247 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 6240 0 1 {name=l248 sig_type=std_logic lab=VSS}
+T {MS gates to VSS in standby} 1080 6290 0 0 0.2 0.2 {}
 T {--------------------------------------------------------
 Estimated wire loads
 --------------------------------------------------------} 40 6650 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 120 6760 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 120 6730 0 1 {name=l241 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 120 6790 0 1 {name=l242 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 6730 0 1 {name=l249 sig_type=std_logic lab=VTAIL}
+C {lab_pin.sym} 120 6790 0 1 {name=l250 sig_type=std_logic lab=VSS}
 T {tail gate line wire} 60 6810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 460 6760 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 460 6730 0 1 {name=l243 sig_type=std_logic lab=VBSW}
-C {lab_pin.sym} 460 6790 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 460 6730 0 1 {name=l251 sig_type=std_logic lab=VBSW}
+C {lab_pin.sym} 460 6790 0 1 {name=l252 sig_type=std_logic lab=VSS}
 T {VBSW line wire} 400 6810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 6760 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 6730 0 1 {name=l245 sig_type=std_logic lab=VFOL}
-C {lab_pin.sym} 800 6790 0 1 {name=l246 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 6730 0 1 {name=l253 sig_type=std_logic lab=VFOL}
+C {lab_pin.sym} 800 6790 0 1 {name=l254 sig_type=std_logic lab=VSS}
 T {sink gate line wire} 740 6810 0 0 0.2 0.2 {}

@@ -28,12 +28,12 @@ C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {PD inverter} 400 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 w=20u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 w=40u l=0.3u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=top}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {sleep switch, 0.2% of the divider} 740 50 0 0 0.2 0.2 {}
+T {sleep switch, 0.3% of the divider} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=RTOP model=rppd w=0.5e-6 l=45.9e-6 b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1140 -30 0 1 {name=l13 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1140 30 0 1 {name=l14 sig_type=std_logic lab=tap}
