@@ -124,6 +124,8 @@ datasheet-plots: | $(PYTHON)
 	    --out doc/characteristics.rst
 	$(PYTHON) scripts/datasheet_model.py --run $(RUN) --run-name "$(RUN_NAME)" \
 	    --out doc/model_tables.rst
+	$(PYTHON) scripts/datasheet_modes.py --run $(RUN) --run-name "$(RUN_NAME)" \
+	    --out doc/mode_tables.rst
 
 clean:
 	rm -rf build

@@ -27,6 +27,10 @@ stacked devices in headroom at 1.14 V. Q lags I by a quarter period, and the
 oscillation sits a few percent below the tank resonance, because the core's
 current lags the tank voltage by the coupling phase theta.
 
+A power-down input PD puts the whole IP to sleep between bursts, and a
+self-timed wake brings every frequency-setting line back into its band
+within a few microseconds of PD low, with nothing from outside but IREF.
+
 The cores, banks and varactors form the drawn core (qvco_core), which is
 laid out in Magic and simulated from its extracted netlist. The bias block,
 the bank bias, the midrail divider and the followers are schematics. The
@@ -42,8 +46,9 @@ VDD.
         │  MS gates AC-coupled, at VBSW       MS gates AC-coupled, at VBSW
         │  tail I ← VTAIL                     tail Q ← VTAIL      │
         └─ follower IP, IN → LO port I        LO port Q ← follower QP, QN ─┘
-   bias: IREF (100 uA) → filtered VTAIL; replica → filtered, buffered VBSW, switched by EN
-   midrail: VVG (varactor gates), VPLATE → bank_bias → P2..P0 (off-plate bias of both banks)
+   bias: IREF (100 uA) → reference loop → filtered VTAIL; replica → filtered, buffered VBSW,
+         switched by EN; PD → sleep, wake timer and fast paths, AWAKE → follower feet
+   midrail: VVG (varactor gates, keeper in sleep), VPLATE → bank_bias → P2..P0 (off-plate bias)
 
 2. Ports
 ========
@@ -60,13 +65,20 @@ The top level qvco has the ports in the table below.
    * - VDD, VSS
      - supply
      - 1.14 to 1.26 V
+   * - PD
+     - input
+     - CMOS level. High puts the IP to sleep and overrides EN: every branch
+       is off and VTAIL, VBSW and the VBSW buffer output are pulled to
+       VSS. Low wakes the IP by itself (section 5).
    * - EN
      - input
-     - CMOS level. High runs the VCO. Low pulls VBSW and the follower sink
-       line to VSS and keeps IREF, the tail gate line and its filter biased.
+     - CMOS level, acts while PD is low. High runs the VCO. Low pulls VBSW
+       and the follower sink line to VSS and keeps IREF, the tail gate line
+       and its filter biased (READY).
    * - IREF
      - input
-     - 100 uA reference current sunk by the IP
+     - 100 uA reference current sunk by the IP, zero while PD is high, and
+       back within 1 us of PD low
    * - B2, B1, B0
      - input
      - bank code, binary, high switches a capacitor in, code 0 is the
@@ -131,69 +143,72 @@ nothing.
 
 .. include:: characteristics.rst
 
-5. Standby and power-up
-=======================
+5. Modes, sleep and wake
+========================
 
-With EN low the supply draws the standby current in the table below, from
-the bias bench (schematic, CI at 8f33c2a). IREF, the filtered tail gate
-line, the VBSW filter and buffer and the midrail divider stay on, so that
-an enable finds the filters charged. The same bench gives the time from the
-EN edge to 90% of the tail current and the step that enable leaves on the
-tail gate line 40 ns later. The step settles with the line's time constant
-of about 110 us and moves the frequency by the VTAIL pushing, about
-2.5 MHz/mV. At the crossings it reaches -9.3 mV at ff, 1.14 V, 85 C
-(doc/crossings.rst).
+PD and EN set the state of the IP as in the table below.
 
 .. list-table::
    :header-rows: 1
+   :widths: 14 8 8 70
 
-   * - Corner
-     - Standby current (uA)
-     - Enable to 90% tail current (ns)
-     - Tail gate step at enable (mV)
-   * - tt
-     - 670
-     - 4.83
-     - 0.73
-   * - ss_cold
-     - 661
-     - 6.68
-     - 1.51
-   * - ss_hot
-     - 618
-     - 6.77
-     - 2.21
-   * - ff_hot
-     - 673
-     - 3.68
-     - -3.04
+   * - State
+     - PD
+     - EN
+     - Condition
+   * - SLEEP
+     - 1
+     - x
+     - Every branch off, the midrail divider too. VTAIL, VBSW and the VBSW
+       buffer output at VSS, the follower sinks footed off, VVG held by a
+       keeper of tens of nA.
+   * - READY
+     - 0
+     - 0
+     - Reference loop, tail gate line, VBSW replica and buffer and midrail
+       on, cores off (VBSW at VSS), follower sink line off.
+   * - RUN
+     - 0
+     - 1
+     - Oscillating. Every row of the specification holds.
 
-The tail gate line settles through 1 MOhm into about 108 pF, so an enable
-given too soon after power-up starts the cores below their tail current.
-The power_up bench ramps VDD and IREF from zero in 1 us with EN low and
-gives the time after which VTAIL and the VBSW buffer stay within 1% of their
-final values (schematic, ``signoff sim`` of the power_up bench at 8f33c2a).
-The first enable must come at least 600 us after the supply and IREF have
-settled.
+Wake is self-timed. When PD falls, a timer in the bias block (1.8 MOhm
+into 2 pF) closes fast paths across the 1 MOhm tail gate filter resistor
+and the 1 MOhm VBSW buffer filter resistor for a few microseconds. The
+reference device's gate sits on the filtered tail gate line, with the
+filter resistor inside its loop, so the tails' gate leakage lifts only the
+IREF pin and the line lands on its settled value when the fast path opens.
+The loop's phase margin is an own row (section 4). The midrail closes its
+VVG switch about 250 ns after the divider has settled, and the keeper has
+held VVG and the varactor gates near their running level through sleep,
+so the gates need no fast path inside the drawn core. The fast paths are
+off in RUN, and the model bench simulates them as built.
 
-.. list-table::
-   :header-rows: 1
+The generated tables below come from the sign-off run that they name. The
+supply current is read from a transient 35 to 40 us after PD rises, from
+the whole circuit with its coils and LO ports, with EN low and with EN
+high, and the READY current before PD rises. The wake bench holds the tank
+ports at VDD, so that the cores cannot oscillate and the run can take a
+coarse step, and loads every line as in the IP. A node is in its band from
+the last sample outside it, about its mean over the last 10 us of a 120 us
+run: VTAIL within 0.5 mV (about 1 MHz through the pushing), the other lines
+within 2 mV. The enable step is VTAIL 40 ns after the EN edge against its
+settled value, and the reference loop removes it within a few
+microseconds. The power_up bench ramps VDD and IREF from zero in 1 us with
+PD and EN low, and the timer runs from power-up as from a wake.
 
-   * - Corner
-     - VTAIL settled (us)
-     - Buffer settled (us)
-   * - tt
-     - 480
-     - 366
-   * - ss_cold
-     - 548
-     - 474
-   * - ss_hot
-     - 520
-     - 385
-   * - ff_hot
-     - 301
-     - 203
+.. include:: mode_tables.rst
+
+EN may be asserted 10 us after PD low at every corner. The wake_start bench
+gives EN exactly then, and meets the start-up rows (section 4). If EN is
+already high when PD falls, the cores start by themselves as soon as the
+tail and VBSW lines are up, one to two microseconds after PD low, and Q
+lags I (pd_restart bench), but the 30 ns start-up time applies only to an
+EN edge with the lines settled. After supply-on, the first EN and the first
+sleep should both wait 30 us with PD low: the keeper holds VVG but cannot charge the
+four varactor gates from 0 V, and their 1 MOhm resistors take about
+25 us to bring them within 2 mV (an estimate, six time constants of
+1 MOhm and 3.3 pF, more at ss_cold).
 
 6. Model
 ========
@@ -327,11 +342,46 @@ from its GDS by scripts/layout_png.py.
 .. image:: qvco_core_layout.png
 
 The blocks that are not drawn are estimated from the device areas of their
-schematic netlists at 8f33c2a. They hold 82,500 um2 of MIM, of which 67,300 um2 is the
-100 pF VTAIL filter, and under 1,000 um2 of transistors and resistors. With
-30% added for spacing and wiring, they would take about 110,000 um2, so the
-IP would take about 210,000 um2 without the coils. This is an estimate, not
-a drawn figure.
+schematic netlists (build/xschem/bias.spice, midrail.spice, bank_bias.spice
+and follower.spice at the commit of the run in section 4), listed in the
+table below. The VTAIL filter stays 100 pF of MIM. An LV NMOS gate would
+take a tenth of the area, but at ff_hot it leaks about 18 pA/um2, and the
+shot noise of 150 nA through the filter would add about 4 dB to the VTAIL
+term of the bias noise (doc/design_review.rst, W4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - MIM (um2)
+     - MOS gate (um2)
+     - Resistor body (um2)
+     - Largest devices
+   * - bias
+     - 82,330
+     - 2,440
+     - 640
+     - VTAIL filter 67,280 um2 MIM, VBSW filter 10,090 um2 MIM, reference
+       pin capacitor 2,000 um2 LV NMOS gate, wake timer 1,330 um2 MIM
+   * - midrail
+     - 1,800
+     - 40
+     - 220
+     - two 900 um2 decoupling MIMs
+   * - bank_bias
+     - 0
+     - 1
+     - 0
+     - six inverter devices
+   * - follower, each of four
+     - 0
+     - 29
+     - 0
+     - sink 20 um2
+
+With 30% added for spacing and wiring, the blocks that are not drawn would
+take about 110,000 um2, so the IP would take about 215,000 um2 without the
+coils. This is an estimate, not a drawn figure.
 
 11. Device stress
 =================
@@ -390,5 +440,12 @@ falls across the depletion layer under the channel.
   left out of the model's prediction.
 - The tuning curves of the model use the swing correction and theta of
   code 4 at every code and Vtune.
+- The sleep current at ff_hot is over its 1 uA row (section 4). The two
+  cores' MS and tail stacks leak 1.6 uA each with the tanks at VDD through
+  the coils, and only a change of the drawn core can cut that
+  (doc/notes.rst, note 31).
+- The wake time holds for a sleep entered from READY or RUN, and with IREF
+  back within 1 us of PD low. A later IREF finds the fast paths closed and
+  charges the tail gate line through its 1 MOhm resistor.
 - Only qvco_core is drawn. The bias block, bank bias, midrail, followers and
   the coils are schematics or models, and their area is an estimate.

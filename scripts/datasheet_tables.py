@@ -50,6 +50,19 @@ PARAMETERS = {
     "vbsw_buffer_margin":        "VBSW buffer phase margin",
     "pn_tail":                   "Phase noise at 1 MHz from bias lines",
     "pn_tail_code0":             "Phase noise at 1 MHz from bias lines, code 0",
+    "sleep_current":             "Supply current in SLEEP",
+    "ready_current":             "Supply current in READY",
+    "wake_time":                 "Wake time, PD low to every line in band",
+    "vtail_loop_margin":         "Reference loop phase margin",
+    "pd_stop_time":              "Stop time after PD rises in RUN",
+    "pd_stop_time_negative_seed": "Stop time after PD rises, other seed sign",
+    "pd_stop_current":           "Supply current after PD rises in RUN",
+    "pd_restart_sequence":       "I/Q lag after a PD pulse with EN high",
+    "pd_restart_sequence_negative_seed": "I/Q lag after a PD pulse, other seed sign",
+    "wake_startup_time":         "Start-up time, EN 10 us after PD low",
+    "wake_startup_time_negative_seed": "Start-up time after wake, other seed sign",
+    "wake_startup_sequence":     "I/Q lag after a start 10 us after PD low",
+    "wake_startup_sequence_negative_seed": "I/Q lag after wake start, other seed sign",
 }
 
 

@@ -206,12 +206,12 @@ C {lab_pin.sym} 100 2860 0 0 {name=l114 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 140 2890 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 2860 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {IREF pin to VSS in sleep} 60 2910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 2860 0 0 {name=M27 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 2860 0 0 {name=M27 w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2830 0 1 {name=l117 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 440 2860 0 0 {name=l118 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 480 2890 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 2860 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {VTAIL to VSS in sleep} 400 2910 0 0 0.2 0.2 {}
+T {VTAIL to VSS in sleep, long for low leakage} 400 2910 0 0 0.2 0.2 {}
 T {--------------------------------------------------------
 Follower sink line
 --------------------------------------------------------} 40 3270 0 0 0.25 0.25 {}
@@ -346,12 +346,12 @@ C {lab_pin.sym} 100 5200 0 0 {name=l202 sig_type=std_logic lab=fastb}
 C {lab_pin.sym} 140 5230 0 1 {name=l203 sig_type=std_logic lab=shift}
 C {lab_pin.sym} 140 5200 0 1 {name=l204 sig_type=std_logic lab=VDD}
 T {fast path across RG} 60 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 5200 0 0 {name=M47 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 5200 0 0 {name=M47 w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 5170 0 1 {name=l205 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440 5200 0 0 {name=l206 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 480 5230 0 1 {name=l207 sig_type=std_logic lab=gate_filtered}
 C {lab_pin.sym} 480 5200 0 1 {name=l208 sig_type=std_logic lab=VDD}
-T {holds the buffer off in sleep} 400 5250 0 0 0.2 0.2 {}
+T {holds the buffer off in sleep, long for low leakage} 400 5250 0 0 0.2 0.2 {}
 T {--------------------------------------------------------
 VBSW buffer and port switch
 --------------------------------------------------------} 40 5610 0 0 0.25 0.25 {}

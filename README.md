@@ -20,7 +20,9 @@ varactors form the drawn core, qvco_core, which is laid out in Magic and
 simulated from its extracted netlist. A model (modquad/model.py) predicts
 frequency against code and Vtune, the quadrature error under mismatch and
 the phase noise, as an estimate, from simulations of the same blocks at the
-same corner. The datasheet is doc/datasheet.rst.
+same corner. A power-down input PD sleeps the whole IP between bursts, and
+the IP wakes by itself within a few microseconds of PD low. The datasheet
+is doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -32,8 +34,9 @@ same corner. The datasheet is doc/datasheet.rst.
         │  MS gates AC-coupled, at VBSW       MS gates AC-coupled, at VBSW
         │  tail I ← VTAIL                     tail Q ← VTAIL      │
         └─ follower IP, IN → LO port I        LO port Q ← follower QP, QN ─┘
-   bias: IREF (100 uA) → filtered VTAIL; replica → filtered, buffered VBSW, switched by EN
-   midrail: VVG (varactor gates), VPLATE → bank_bias → P2..P0 (off-plate bias of both banks)
+   bias: IREF (100 uA) → reference loop → filtered VTAIL; replica → filtered, buffered VBSW,
+         switched by EN; PD → sleep, wake timer and fast paths, AWAKE → follower feet
+   midrail: VVG (varactor gates, keeper in sleep), VPLATE → bank_bias → P2..P0 (off-plate bias)
 ```
 
 The blocks are listed in the table below. Leaf cells are xschem schematics
@@ -44,10 +47,10 @@ and the levels above them are hand-written SPICE.
 | core | xschem/core.sch | MS and MC pairs (four instances each), tail, MS gate coupling capacitors and bias resistors |
 | cap_bank | xschem/cap_bank.sch | one unit from each node to ground and 3 binary differential bits of unit caps, with plate bias resistors |
 | varactor | xschem/varactor.sch | two NMOS varactors AC-coupled to the tank, gates biased from VVG through 1 MOhm rhigh, source and drain on VTUNE |
-| bias | xschem/bias.sch | IREF diode, filtered tail gate line, VBSW replica, filter and buffer, enable switches, follower sink line |
-| midrail | xschem/midrail.sch | divider for VVG and VPLATE |
+| bias | xschem/bias.sch | reference loop and filtered tail gate line, VBSW replica, filter and buffer, enable and sleep switches, wake timer and fast paths, follower sink line |
+| midrail | xschem/midrail.sch | divider for VVG and VPLATE with its sleep switch, VVG switch and keeper |
 | bank_bias | xschem/bank_bias.sch | plate bias inverters of both banks, high level VPLATE |
-| follower | xschem/follower.sch | NMOS source follower and its mirror sink |
+| follower | xschem/follower.sch | NMOS source follower, its mirror sink and a sleep foot |
 | qvco_core | spice/qvco_core.spice, layout/qvco_core.tcl | both cores, banks and varactors, drawn in Magic |
 | qvco | spice/qvco.spice | top level with bias, midrail, bank bias and four followers |
 | inductor_ct | spice/inductor_ct.spice | centre-tapped tank coil, Q = 12, outside the IP |
@@ -148,8 +151,9 @@ The top level qvco has the ports below.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V, -20 to 85 C |
-| EN | input | high runs the VCO; low pulls the MS gate bias line VBSW and the follower sink line to VSS, and keeps IREF, the tail gate line and its filter biased (standby current about 0.67 mA) |
-| IREF | input | 100 uA reference current sunk by the IP |
+| PD | input | high puts the IP to sleep and overrides EN (every branch off); low wakes it by itself |
+| EN | input | acts while PD is low; high runs the VCO; low pulls the MS gate bias line VBSW and the follower sink line to VSS, and keeps IREF, the tail gate line and its filter biased (READY) |
+| IREF | input | 100 uA reference current sunk by the IP, zero while PD is high |
 | B2, B1, B0 | input | bank code, high switches a capacitor in, code 0 is the highest frequency |
 | VTUNE | input | varactor control, 0 V (most capacitance) to VDD (least) |
 | LOIP, LOIN, LOQP, LOQN | output | follower outputs, each pair into one LO port |
