@@ -659,3 +659,16 @@ With the loop both operating points sit within 0.2 mV, so the whole
 channel charge shows. CK went from 0.35 to 0.8 pF (23 um square), and the
 step now reads -0.9, -2.1, -0.4 and +1.0 mV at tt, ss_cold, ss_hot and
 ff_hot, which the loop removes with its time constant of 3 to 6 us.
+
+34. Sleep pulls leaking into the filtered lines at ff_hot_low
+=============================================================
+
+At the crossing ff_hot_low (ff devices, 1.14 V, 85 C, wcs passives) the
+first wake bench put VBSW with EN high 12.6 us after PD low, 2.25 mV off
+its settled value at 10 us. The PMOS that holds the buffer's gate node at
+VDD in sleep (1/0.13 um) leaked tens of nA into that node through run,
+which the 1 MOhm gate resistor turned into an offset that settles with
+20 us after the fast path opens. The VTAIL pull-down (2/0.13 um) did the
+same to the tail gate line. Both are now 0.5/2 um, which still empties
+their lines within a few microseconds in sleep. VBSW then settles in
+1.7 us there, and the wake time is 9.25 us, set by VTAIL with EN low.
