@@ -151,3 +151,10 @@ were mended (note 34). The last node there is VTAIL with EN low, at
 9.25 us, because the wcs filter resistor both lengthens the loop's time
 constant and raises the leakage drop that the loop must remove. Every
 other row is met at every crossing.
+
+The model bench was rerun at the closest crossing of section 4, ss_hot_bcs
+at code 0, with the reference loop (``signoff sim crossings/modquad.toml
+model --corner ss_hot_bcs --at code=0`` at commit 18d3f20). It gave
+pn_tail -112.53 dBc/Hz against -112.41 before, with the VTAIL term at
+-125.8 dBc/Hz, and -110.4 dBc/Hz of phase noise. The other crossings of the
+model were not rerun.
