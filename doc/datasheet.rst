@@ -77,8 +77,7 @@ The top level qvco has the ports in the table below.
        and its filter biased (READY).
    * - IREF
      - input
-     - 100 uA reference current sunk by the IP, zero while PD is high, and
-       back within 1 us of PD low
+     - 100 uA reference current sunk by the IP, zero while PD is high
    * - B2, B1, B0
      - input
      - bank code, binary, high switches a capacitor in, code 0 is the
@@ -172,9 +171,12 @@ PD and EN set the state of the IP as in the table below.
      - 1
      - Oscillating. Every row of the specification holds.
 
-Wake is self-timed. When PD falls, a timer in the bias block (1.8 MOhm
-into 2 pF) closes fast paths across the 1 MOhm tail gate filter resistor
-and the 1 MOhm VBSW buffer filter resistor for a few microseconds. The
+Wake is self-timed. When PD falls, fast paths close across the 1 MOhm tail
+gate filter resistor and the 1 MOhm VBSW buffer filter resistor, and a
+timer in the bias block opens them again: a 2 pF capacitor, charged to VDD
+in sleep, is drawn down by a 1:245 copy of the reference current, so the
+fast paths stay closed for about 3 us after IREF arrives, however late it
+comes. The
 reference device's gate sits on the filtered tail gate line, with the
 filter resistor inside its loop, so the tails' gate leakage lifts only the
 IREF pin and the line lands on its settled value when the fast path opens.
@@ -195,7 +197,8 @@ run: VTAIL within 0.5 mV (about 1 MHz through the pushing), the other lines
 within 2 mV. The enable step is VTAIL 40 ns after the EN edge against its
 settled value, and the reference loop removes it within a few
 microseconds. The power_up bench ramps VDD and IREF from zero in 1 us with
-PD and EN low, and the timer runs from power-up as from a wake.
+PD and EN low. The timer starts empty at power-up, so no fast path runs,
+and the buffer's filter settles through its own 1 MOhm.
 
 .. include:: mode_tables.rst
 
@@ -204,11 +207,12 @@ gives EN exactly then, and meets the start-up rows (section 4). If EN is
 already high when PD falls, the cores start by themselves as soon as the
 tail and VBSW lines are up, one to two microseconds after PD low, and Q
 lags I (pd_restart bench), but the 30 ns start-up time applies only to an
-EN edge with the lines settled. After supply-on, the first EN and the first
-sleep should both wait 30 us with PD low: the keeper holds VVG but cannot charge the
-four varactor gates from 0 V, and their 1 MOhm resistors take about
-25 us to bring them within 2 mV (an estimate, six time constants of
-1 MOhm and 3.3 pF, more at ss_cold).
+EN edge with the lines settled. After supply-on, PD must stay low for 100 us
+before the first EN and before the first sleep. The VBSW buffer's filter
+settles in that time (power_up bench), and so do the four varactor gates,
+which start from 0 V behind 1 MOhm and 3.3 pF (about 25 us to within
+2 mV, an estimate from six time constants) and which the keeper can hold
+through sleep but not charge.
 
 6. Model
 ========
@@ -444,8 +448,9 @@ falls across the depletion layer under the channel.
   cores' MS and tail stacks leak 1.6 uA each with the tanks at VDD through
   the coils, and only a change of the drawn core can cut that
   (doc/notes.rst, note 31).
-- The wake time holds for a sleep entered from READY or RUN, and with IREF
-  back within 1 us of PD low. A later IREF finds the fast paths closed and
-  charges the tail gate line through its 1 MOhm resistor.
+- The wake time holds for a sleep entered from READY or RUN at least
+  100 us after supply-on. A late IREF delays the wake by about its own
+  delay (IREF 1 us late at ff_hot: 5.0 us, a scratch copy of the wake
+  bench).
 - Only qvco_core is drawn. The bias block, bank bias, midrail, followers and
   the coils are schematics or models, and their area is an estimate.

@@ -672,3 +672,17 @@ which the 1 MOhm gate resistor turned into an offset that settles with
 same to the tail gate line. Both are now 0.5/2 um, which still empties
 their lines within a few microseconds in sleep. VBSW then settles in
 1.7 us there, and the wake time is 9.25 us, set by VTAIL with EN low.
+
+35. Wake with a late reference current
+======================================
+
+The first wake timer ran from PD alone (1.8 MOhm into 2 pF). With the
+bench's IREF arriving 1 us after PD low, a scratch copy of the wake bench
+at ff_hot put the wake at 49 us: the fast paths were open again before the
+tail gate line had charged, and the line then charged through its 1 MOhm.
+The timer capacitor is now precharged to VDD in sleep and drawn down by a
+0.5/17 um copy of the reference device, about 0.4 uA, so its 3 us start
+when IREF does. The same scratch run reads 5.0 us, and the wake bench 1.5
+to 4.0 us at the four corners and 8.0 us at ff_hot_low. At power-up the
+timer starts empty and no fast path runs, so the VBSW buffer's filter
+takes 40 to 90 us to settle after supply-on (power_up bench).
