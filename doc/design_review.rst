@@ -570,3 +570,70 @@ to the low-power mode.
      - The assembled macro takes the place of its leaves in the sign-off
        configuration once it is drawn, with symmetry rows on the assembly.
      - every whole-circuit row on the extracted assembly, when it is drawn
+
+9. Review of sleep and wake as built
+====================================
+
+Sleep and wake changed the architecture beyond the plan: a reference loop
+in place of the IREF diode, a wake timer with fast paths, a keeper and a
+switch on VVG, and a new line AWAKE from the bias block to a foot under
+each follower sink. One fresh reviewer who had only the specification and
+the changed plan worked cases through it by hand and with small runs of
+the kit's devices, before this step landed. The table gives each fault
+shown and its outcome. The reviewer's own runs are not part of the
+project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Supply-on with PD high: the keeper, at 0.1 to 60 nA, cannot charge
+       the four varactor gates from 0 V, and a wake soon after takes 10 to
+       26 us.
+     - breaks wake_time in that sequence
+     - Not changed in the circuit. A fast path for the gates would sit in
+       the drawn core. The datasheet requires PD low for 100 us after
+       supply-on, before the first EN and the first sleep, and the wake
+       time is stated for a sleep entered from READY or RUN.
+     - datasheet, modes section and limitations
+   * - R2
+     - At ff_hot the periphery alone drew 1.1 uA in sleep, so the open
+       sleep row was not only the cores' leakage.
+     - breaks sleep_current
+     - A drain current list found the VBSW buffer sink (465 nA, drain held
+       at VDD). It and its 1:12 shift copy now have feet, and the midrail
+       switch is longer. The periphery draws 0.51 uA and the cores 3.2 uA.
+       The row stays open at ff_hot with three attempts recorded.
+     - sleep bench at 4 corners; doc/notes.rst, note 31; signoff/pending
+   * - R3
+     - With EN already high when PD falls, the cores cannot start within
+       30 ns of that edge, and a continuation from quiet node voltages
+       carries no tank imbalance.
+     - verification gap on the start-up row
+     - The start-up row is stated for an EN edge with the lines settled,
+       and EN may come 10 us after PD low. The mode benches inject a
+       1 mV seed of each sign at tt and of one sign at the other corners
+       when the oscillating phase begins.
+     - wake_start, pd_restart and their negative-seed rows
+   * - R4
+     - An IREF later than about 1.1 us finds the fast paths open again.
+       A scratch copy of the wake bench with IREF 1 us late read 49 us at
+       ff_hot.
+     - wake_time at risk
+     - The timer capacitor is drawn down by a copy of IREF, so the fast
+       paths run for about 3 us after IREF arrives. The same scratch run
+       reads 5.0 us.
+     - wake_time at 4 corners; doc/notes.rst, note 35
+   * - R5
+     - A restart bench at 2 ps from the PD edge costs minutes for every
+       microsecond simulated.
+     - CI time
+     - The mode benches run the quiet parts at a coarse step and only the
+       oscillating parts at 2 ps.
+     - CI wall time in the README
