@@ -129,17 +129,18 @@ and it settles with the line's time constant of about 110 us.
 
 The sleep, wake and reference loop benches were run at the crossings with
 ``signoff sim crossings/modquad.toml sleep wake vtail_loop -j 3`` at
-commit 079ae36, and the bias bench with ``signoff sim crossings/modquad.toml
-bias -j 4``, with the drawn core extracted and the other blocks on their
-schematics. The figures are given in the table below, the wake time as the
-later of EN low and EN high.
+commit 7de81b0, and the bias bench with ``signoff sim crossings/modquad.toml
+bias -j 4`` at the commit before it, which differs only in the wake timer.
+The drawn core is extracted and the other blocks are on their schematics.
+The figures are given in the table below, the wake time as the later of EN
+low and EN high.
 
 ============== ============ ============ ========== ============= ===========
 Crossing       Sleep (uA)   Ready (mA)   Wake (us)  Loop PM (deg) Enable step
                                                                   (mV)
 ============== ============ ============ ========== ============= ===========
-ff_hot_low     3.69         0.583        9.25       84.4          -0.49
-ss_cold_bcs    0.0025       0.582        3.59       77.3          -0.73
+ff_hot_low     3.69         0.583        7.98       84.4          -0.49
+ss_cold_bcs    0.0025       0.582        2.21       77.3          -0.73
 ff_cold_high   0.058        0.639        1.60       79.5          -1.11
 ss_hot_bcs     0.22         0.543        2.21       74.5          +1.42
 ============== ============ ============ ========== ============= ===========
@@ -148,7 +149,7 @@ The sleep current misses its row at ff_hot_low as at ff_hot, for the
 reason given in doc/notes.rst, note 31. The first run at ff_hot_low put
 VBSW 12.6 us after PD low, and the sleep pulls on the two filtered lines
 were mended (note 34). The last node there is VTAIL with EN low, at
-9.25 us, because the wcs filter resistor both lengthens the loop's time
+8.0 us, because the wcs filter resistor both lengthens the loop's time
 constant and raises the leakage drop that the loop must remove. Every
 other row is met at every crossing.
 

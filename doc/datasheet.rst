@@ -204,10 +204,12 @@ and the buffer's filter settles through its own 1 MOhm.
 
 EN may be asserted 10 us after PD low at every corner. The wake_start bench
 gives EN exactly then, and meets the start-up rows (section 4). If EN is
-already high when PD falls, the cores start by themselves as soon as the
-tail and VBSW lines are up, one to two microseconds after PD low, and Q
-lags I (pd_restart bench), but the 30 ns start-up time applies only to an
-EN edge with the lines settled. After supply-on, PD must stay low for 100 us
+already high when PD falls, the cores start by themselves as the tail and
+VBSW lines come up, and reach 90% of their running amplitude under 1 us
+after PD low with Q lagging I (pd_restart bench, which seeds the tanks
+only once the lines are within 2% of their settled values, so its figure
+errs long). The 30 ns start-up time applies only to an EN edge with the
+lines settled. After supply-on, PD must stay low for 100 us
 before the first EN and before the first sleep. The VBSW buffer's filter
 settles in that time (power_up bench), and so do the four varactor gates,
 which start from 0 V behind 1 MOhm and 3.3 pF (about 25 us to within

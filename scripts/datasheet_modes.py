@@ -22,6 +22,18 @@ WAKE_NODES = (
 )
 
 
+# Mode-change benches: one run a corner with +1 mV seeds, and -1 mV at tt
+NEGATIVE_SEED = "tt_dvi_-0.001_dvq_-0.001"
+MODE_FIGURES  = (
+    ("pd_stop",    "stop_ns",    "Stop after PD rises (ns)",           2),
+    ("pd_stop",    "sleep_ua",   "Current after stop (uA)",            3),
+    ("pd_restart", "lag_deg",    "Restart lag (deg)",                  2),
+    ("pd_restart", "restart_ns", "PD low to 90% of RUN amplitude (ns)", 0),
+    ("wake_start", "settle_ns",  "Start-up, EN 10 us after PD low (ns)", 2),
+    ("wake_start", "lag_deg",    "Lag after that start-up (deg)",      2),
+)
+
+
 class TableError(Exception):
     """A run folder, log or figure is missing or unreadable."""
 
@@ -85,6 +97,19 @@ def write_tables(run, run_name):
     out += table(f"Time from PD low to each node inside its band, wake bench ({run_name}).",
                  ["Corner", "Fast paths on (us)"] + [f"{label} (us)" for label, _ in WAKE_NODES]
                  + ["Wake time (us)", "Last node"], rows)
+
+    rows = []
+    for folder, label in [(corner, corner) for corner in CORNERS] + [(NEGATIVE_SEED,
+                                                                      "tt, -1 mV seeds")]:
+        logs = {}
+        cells = []
+        for bench, name, _, digits in MODE_FIGURES:
+            if bench not in logs:
+                logs[bench] = read_log(run, bench, folder)
+            cells.append(f"{figure(logs[bench], bench, folder, name):.{digits}f}")
+        rows.append([label] + cells)
+    out += table(f"Mode changes, pd_stop, pd_restart and wake_start benches ({run_name}).",
+                 ["Corner"] + [title for _, _, title, _ in MODE_FIGURES], rows)
 
     rows = []
     for corner in CORNERS:

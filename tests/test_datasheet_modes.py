@@ -21,12 +21,19 @@ LOGS = {
     "wake":     WAKE,
     "bias":     {"enable_ns": 5.1, "vtail_enable_mv": -0.85},
     "power_up": {"vtail_settle_us": 1.6, "drive_settle_us": 1.7},
+    "pd_stop":    {"stop_ns": 10.6, "sleep_ua": 0.094},
+    "pd_restart": {"lag_deg": 89.97, "restart_ns": 724.0},
+    "wake_start": {"settle_ns": 5.02, "lag_deg": 89.97},
 }
+COMMAND_BENCHES = ("pd_stop", "pd_restart", "wake_start")
 
 
 def make_run(root, drop=None, change=None):
     for bench, figures in LOGS.items():
-        for corner in modes.CORNERS:
+        folders = list(modes.CORNERS)
+        if bench in COMMAND_BENCHES:
+            folders.append(modes.NEGATIVE_SEED)
+        for corner in folders:
             folder = root / "spec" / bench / corner
             folder.mkdir(parents=True)
             values = dict(figures)
@@ -36,7 +43,8 @@ def make_run(root, drop=None, change=None):
                 values.pop(drop[2])
             text = "Doing analysis at TEMP = 27\n" + "".join(
                 f"{name} = {value}\n" for name, value in values.items())
-            (folder / "run.log").write_text(text)
+            log = "command.log" if bench in COMMAND_BENCHES else "run.log"
+            (folder / log).write_text(text)
     return str(root)
 
 
@@ -71,6 +79,15 @@ def test_a_garbled_value_is_not_read(tmp_path):
         handle.write("vtail_settle_us = 1.6x\ndrive_settle_us = nan\n")
     with pytest.raises(modes.TableError, match="vtail_settle_us"):
         modes.write_tables(run, "CI")
+
+
+def test_mode_changes_read_the_command_logs(tmp_path):
+    run = make_run(tmp_path / "run", change=("pd_restart", modes.NEGATIVE_SEED,
+                                             {"lag_deg": -89.5}))
+    text = modes.write_tables(run, "CI")
+    changes = text.split("Mode changes")[1].split("Enable and power-up")[0]
+    assert "   * - tt, -1 mV seeds" in changes
+    assert "     - -89.50" in changes and "     - 724" in changes
 
 
 def test_a_missing_log_fails(tmp_path, capsys):

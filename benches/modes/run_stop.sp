@@ -16,7 +16,7 @@ modquad modes: RUN from enable, then PD rises
 .csparam tstop={tstop}
 
 .control
-save v(ip) v(in) v(qp) v(qn) v(pd) v(xdut.vtail)
+save v(ip) v(in) v(qp) v(qn) v(pd)
 alter @vpd[pulse] = [ 0 $&supply $&tpd 100p 100p $&pdtop 2 ]
 alter @iref[pulse] = [ 100u 0 $&tpd 100p 100p $&pdtop 2 ]
 tran 2p $&tstop
@@ -24,6 +24,6 @@ wrnodev state.ic
 
 set wr_singlescale
 set wr_vecnames
-wrdata run.txt v(ip) v(in) v(qp) v(qn) v(pd) v(xdut.vtail)
+wrdata run.txt v(ip) v(in) v(qp) v(qn) v(pd)
 .endc
 .end

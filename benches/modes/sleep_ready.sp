@@ -14,7 +14,7 @@ modquad modes: from SLEEP with EN low through the wake
 .csparam tstop={tstop}
 
 .control
-save v(pd) v(xdut.vtail)
+save v(ip) v(in) v(qp) v(qn) v(pd)
 alter @vpd[pulse] = [ $&supply 0 $&tpd 100p 100p 1 2 ]
 alter @iref[pulse] = [ 0 100u $&tpd 100p 100p 1 2 ]
 tran 10n $&tstop 0 10n
@@ -22,6 +22,6 @@ wrnodev state.ic
 
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(pd) v(xdut.vtail)
+wrdata wake.txt v(ip) v(in) v(qp) v(qn) v(pd)
 .endc
 .end
