@@ -130,7 +130,8 @@ and it settles with the line's time constant of about 110 us.
 The sleep, wake and reference loop benches were run at the crossings with
 ``signoff sim crossings/modquad.toml sleep wake vtail_loop -j 3`` at
 commit 7de81b0, and the bias bench with ``signoff sim crossings/modquad.toml
-bias -j 4`` at the commit before it, which differs only in the wake timer.
+bias -j 4`` at commit 079ae36, which differs from it in the wake timer
+alone.
 The drawn core is extracted and the other blocks are on their schematics.
 The figures are given in the table below, the wake time as the later of EN
 low and EN high.
