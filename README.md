@@ -188,6 +188,14 @@ time, each in its own folder (code0 to code7), and moves the sixteen
 records up into the run folder, where `python -m modquad.iq tuning` can
 read them again.
 
+The mode-change benches (pd_stop, pd_restart, wake_start) are the command
+modquad.modes. Each runs its quiet part (sleep, wake) at a coarse step and
+only its oscillating part at 2 ps, and hands the node voltages from one
+deck to the next with ngspice's wrnodev, the tank ports and the coils'
+inner nodes left to the operating point. The sleep, wake and reference
+loop benches are plain decks (benches/sleep.sp, benches/wake.sp,
+benches/blocks/vtail_loop.sp).
+
 Run the tests and the whole sign-off (this is the test command that CI runs):
 
 ```
