@@ -96,3 +96,23 @@ def simulate(deck_text, folder):
     if done.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit status {done.returncode}"
         raise DeckError(f"{deck}: ngspice failed ({reason}), see run.log")
+
+
+# ---------------------------------------------------------------- command benches
+def command_setup(directory, environment=None):
+    """The run folder, made absolute and created, and the sign-off header and netlist."""
+    environment = os.environ if environment is None else environment
+    if not directory:
+        raise DeckError("no run folder: give --dir or set SIGNOFF_DIR")
+    header = environment.get("SIGNOFF_HEADER")
+    netlist = environment.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    directory = os.path.abspath(directory)
+    os.makedirs(directory, exist_ok=True)
+    return directory, header, netlist
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6f}")

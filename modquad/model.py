@@ -757,20 +757,13 @@ def main(argv=None):
 
     try:
         environment = os.environ
-        if not arguments.directory:
-            raise ModelError("no run folder: give --dir or set SIGNOFF_DIR")
-        header = environment.get("SIGNOFF_HEADER")
-        netlist = environment.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        directory, header, netlist = decks.command_setup(arguments.directory)
         try:
             vdd = float(environment["SIGNOFF_VDD"])
             temperature = float(environment["SIGNOFF_TEMP"])
         except (KeyError, ValueError):
             raise ModelError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
         settings = bias_noise.row_settings(environment)
-        directory = os.path.abspath(arguments.directory)
-        os.makedirs(directory, exist_ok=True)
         corner = environment.get("SIGNOFF_CORNER", "")
         figures = run_model(os.getcwd(), directory, header, netlist, settings, corner, vdd,
                             temperature, environment.get("PDK_ROOT", "/opt/pdk"))
@@ -778,8 +771,7 @@ def main(argv=None):
         print(f"modquad.model: error: {exc}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
+    decks.print_figures(figures)
     return 0
 
 

@@ -431,25 +431,17 @@ def main(argv=None):
 
     try:
         environment = os.environ
-        if not arguments.directory:
-            raise ModesError("no run folder: give --dir or set SIGNOFF_DIR")
-        header = environment.get("SIGNOFF_HEADER")
-        netlist = environment.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise ModesError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        directory, header, netlist = decks.command_setup(arguments.directory)
         if not environment.get("SIGNOFF_VDD"):
             raise ModesError("SIGNOFF_VDD must be set")
         vdd = _finite(environment["SIGNOFF_VDD"], "SIGNOFF_VDD")
-        directory = os.path.abspath(arguments.directory)
-        os.makedirs(directory, exist_ok=True)
         bench = Bench(os.getcwd(), directory, header, netlist, vdd, row_settings(environment))
         figures = BENCHES[arguments.bench](bench)
     except (ModesError, decks.DeckError, iq.IQError) as exc:
         print(f"modquad.modes {arguments.bench}: error: {exc}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
+    decks.print_figures(figures)
     return 0
 
 

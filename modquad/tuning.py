@@ -72,21 +72,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        if not arguments.directory:
-            raise TuningError("no run folder: give --dir or set SIGNOFF_DIR")
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise TuningError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        directory = os.path.abspath(arguments.directory)
-        os.makedirs(directory, exist_ok=True)
+        directory, header, netlist = decks.command_setup(arguments.directory)
         figures = run_tuning(os.getcwd(), directory, header, netlist)
     except (TuningError, decks.DeckError, iq.IQError) as exc:
         print(f"modquad.tuning: error: {exc}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
+    decks.print_figures(figures)
     return 0
 
 

@@ -9,6 +9,8 @@ import os
 import re
 import sys
 
+from datasheet_model import table
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 FIGURE  = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -62,14 +64,6 @@ def figure(figures, bench, corner, name):
     if name not in figures:
         raise TableError(f"{bench} at {corner}: figure {name} missing")
     return figures[name]
-
-
-def table(title, header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return [title, ""] + lines + [""]
 
 
 def wake_row(figures, corner):

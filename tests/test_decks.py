@@ -118,3 +118,19 @@ def test_simulate_fails_on_a_time_out(tmp_path, monkeypatch):
     monkeypatch.setattr(decks.subprocess, "run", run)
     with pytest.raises(decks.DeckError, match=f"longer than {decks.RUN_MINUTES} minutes"):
         decks.simulate("title\n.end\n", str(tmp_path))
+
+
+# ---------------------------------------------------------------- command benches
+def test_command_setup_makes_the_run_folder(tmp_path):
+    environment = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    folder = tmp_path / "run" / "tt"
+    directory, header, netlist = decks.command_setup(str(folder), environment)
+    assert folder.is_dir() and directory == str(folder)
+    assert (header, netlist) == ("h.spice", "n.spice")
+
+
+def test_command_setup_needs_a_folder_and_both_files(tmp_path):
+    with pytest.raises(decks.DeckError, match="run folder"):
+        decks.command_setup("", {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"})
+    with pytest.raises(decks.DeckError, match="SIGNOFF_HEADER"):
+        decks.command_setup(str(tmp_path), {"SIGNOFF_NETLIST": "n"})
