@@ -306,7 +306,7 @@ amplitude ratio g and a phase error phi between I and Q, the image
 rejection ratio is (1 + 2 g cos(phi) + g^2) / (1 - 2 g cos(phi) + g^2)
 (B. Razavi, RF Microelectronics, second edition, section on image-reject
 receivers). The table below evaluates it for the 30-sample sigmas of the
-extracted core at tt (CI at 8f33c2a), taken together at one, two and three
+extracted core at tt (CI at 46060a7), taken together at one, two and three
 sigma.
 
 .. list-table::
@@ -317,17 +317,17 @@ sigma.
      - Amplitude imbalance (dB)
      - Image rejection (dB)
    * - one sigma
-     - 0.34
-     - 0.030
-     - 49.4
+     - 0.33
+     - 0.031
+     - 49.5
    * - two sigma
-     - 0.67
-     - 0.060
-     - 43.3
+     - 0.65
+     - 0.061
+     - 43.5
    * - three sigma
-     - 1.01
-     - 0.090
-     - 39.8
+     - 0.98
+     - 0.092
+     - 39.9
 
 9. Start-up
 ===========
@@ -395,7 +395,7 @@ coils. This is an estimate, not a drawn figure.
 The kit states a safe-operating limit of 1.6 V for every terminal pair of
 its sg13_lv devices. The stress bench runs steady oscillation with the
 PSP model's check on, at codes 0 and 7 and both ends of Vtune, and counts
-the excesses (extracted core, CI at 8f33c2a). No Vgs, Vgd or Vds excess is
+the excesses (extracted core, CI at 46060a7). No Vgs, Vgd or Vds excess is
 reported at any corner, which is the own row stress_oxide.
 
 The junction and body terms below do exceed 1.6 V. Every one sits on a
@@ -411,16 +411,16 @@ device's own bias.
      - Worst Vdb (V)
    * - tt
      - 2.15
-     - 2.14
+     - 2.15
    * - ss_cold
      - 2.11
-     - 2.10
+     - 2.11
    * - ss_hot
      - 1.95
      - 1.95
    * - ff_hot
-     - 2.08
-     - 2.08
+     - 2.10
+     - 2.10
 
 These terms are accepted. Vdb is the reverse bias of the MC drain junction
 to the substrate and puts no field across the gate oxide. Vgb of MC, MS and

@@ -42,12 +42,14 @@ class TableError(Exception):
 
 def read_log(run, bench, corner):
     """Last value printed under each name in the log of one bench run."""
-    folder = os.path.join(run, "spec", bench, corner)
-    for name in ("run.log", "command.log"):
-        path = os.path.join(folder, name)
-        if os.path.isfile(path):
-            break
-    else:
+    # A bench that no row uses is not part of a sign-off run, and is taken
+    # from `signoff sim` of it beside the run.
+    candidates = [os.path.join(folder, name)
+                  for folder in (os.path.join(run, "spec", bench, corner),
+                                 os.path.join(f"{run}.sim.{bench}", "spec", bench, corner))
+                  for name in ("run.log", "command.log")]
+    path = next((candidate for candidate in candidates if os.path.isfile(candidate)), None)
+    if path is None:
         raise TableError(f"no log of bench {bench} at {corner} under {run}")
     figures = {}
     with open(path, encoding="ascii", errors="replace") as handle:

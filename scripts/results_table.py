@@ -14,7 +14,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 # Block benches hold leaf schematics. Every other bench simulates the drawn
 # core from its extracted netlist with the bias, bank bias, midrail and
 # followers on their schematics, which values.csv labels schematic as a whole.
-SCHEMATIC_BENCHES = {"bias", "vbsw_loop", "power_up", "tank", "follower"}
+SCHEMATIC_BENCHES = {"bias", "vbsw_loop", "vtail_loop", "power_up", "tank", "follower"}
 MODEL_BENCHES     = {"model"}
 
 

@@ -90,6 +90,14 @@ def test_mode_changes_read_the_command_logs(tmp_path):
     assert "     - -89.50" in changes and "     - 724" in changes
 
 
+def test_a_bench_outside_the_run_is_read_beside_it(tmp_path):
+    run = make_run(tmp_path / "run")
+    beside = tmp_path / "run.sim.power_up" / "spec"
+    beside.mkdir(parents=True)
+    os.rename(os.path.join(run, "spec", "power_up"), beside / "power_up")
+    assert "Enable and power-up" in modes.write_tables(run, "CI")
+
+
 def test_a_missing_log_fails(tmp_path, capsys):
     run = make_run(tmp_path / "run")
     os.remove(os.path.join(run, "spec", "bias", "ss_cold", "run.log"))

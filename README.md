@@ -60,7 +60,7 @@ and the levels above them are hand-written SPICE.
 ## 2 Results
 
 The figures below are the worst value at each corner of the `signoff run
-signoff/modquad.toml` of one .ci/run on a clean clone at commit 8f33c2a
+signoff/modquad.toml` of one .ci/run on a clean clone at commit 46060a7
 (2026-12-21, 8 cores, empty HOME, Debian's python3 first on the PATH). The
 table was written by scripts/results_table.py from that run's
 build/signoff/modquad/spec/values.csv. The corners are tt (1.20 V, 27 C),
@@ -79,56 +79,70 @@ schematics. The phase noise is the model's estimate from .noise densities.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| function_freq_tt | ≥ 5.1, ≤ 5.51 | GHz | 5.289 |  |  |  | extracted core |
-| function_quadrature | ≥ 85, ≤ 95 | deg | 89.97 | 90 | 89.96 | 89.95 | extracted core |
-| startup_time | ≤ 30 | ns | 4.739 | 5.891 | 6.568 | 4.394 | extracted core |
-| startup_sequence | ≥ 45, ≤ 135 | deg | 89.97 | 90 | 89.96 | 89.95 | extracted core |
-| phase_error_mean | ≥ -1, ≤ 1 | deg | 0.00349 |  |  |  | extracted core |
-| phase_error_sigma | ≤ 1 | deg | 0.3358 |  |  |  | extracted core |
-| phase_error_sigma_stretch (stretch) | ≤ 0.5 | deg | 0.3358 |  |  |  | extracted core |
-| phase_sequence_mismatch | ≥ 45, ≤ 135 | deg | 89.3 |  |  |  | extracted core |
-| amplitude_imbalance_sigma | ≤ 0.3 | dB | 0.03013 |  |  |  | extracted core |
-| tuning_full_cap | ≤ 5.1 | GHz | 4.873 | 4.85 | 4.76 | 4.878 | extracted core |
-| tuning_min_cap | ≥ 5.51 | GHz | 5.807 | 5.826 | 5.787 | 5.793 | extracted core |
-| tuning_overlap | ≥ 0 | MHz | 122.1 | 78.93 | 97.21 | 173.3 | extracted core |
-| lo_drive_i | ≥ 0.4 | V | 0.9639 | 0.9266 | 0.7564 | 0.8542 | extracted core |
-| lo_drive_q | ≥ 0.4 | V | 0.966 | 0.9284 | 0.7578 | 0.856 | extracted core |
-| supply_current | ≤ 18 | mA | 16.02 |  |  |  | extracted core |
-| phase_noise | ≤ -102 | dBc/Hz | -113.5 | -114 | -112 | -111.7 | model |
-| phase_noise_stretch (stretch) | ≤ -110 | dBc/Hz | -113.5 | -114 | -112 | -111.7 | model |
-| model_freq_agreement | ≥ -2, ≤ 2 | % | 0.004324 | 0.001681 | 0.01849 | 0.007557 | model |
-| startup_seed | ≤ 1 | mV | 0.8404 | 0.8105 | 0.8101 | 0.8632 | extracted core |
-| startup_sequence_adverse | ≥ 45, ≤ 135 | deg | 89.96 | 89.98 | 89.96 | 89.95 | extracted core |
-| tuning_sequence_low | ≥ 45 | deg | 89.92 | 89.94 | 89.93 | 89.93 | extracted core |
+| function_freq_tt | ≥ 5.1, ≤ 5.51 | GHz | 5.287 |  |  |  | extracted core |
+| function_quadrature | ≥ 85, ≤ 95 | deg | 89.97 | 89.99 | 89.96 | 89.95 | extracted core |
+| startup_time | ≤ 30 | ns | 5.021 | 6.271 | 6.89 | 4.604 | extracted core |
+| startup_sequence | ≥ 45, ≤ 135 | deg | 89.97 | 89.99 | 89.96 | 89.95 | extracted core |
+| phase_error_mean | ≥ -1, ≤ 1 | deg | -0.00609 |  |  |  | extracted core |
+| phase_error_sigma | ≤ 1 | deg | 0.3268 |  |  |  | extracted core |
+| phase_error_sigma_stretch (stretch) | ≤ 0.5 | deg | 0.3268 |  |  |  | extracted core |
+| phase_sequence_mismatch | ≥ 45, ≤ 135 | deg | 90.71 |  |  |  | extracted core |
+| amplitude_imbalance_sigma | ≤ 0.3 | dB | 0.03069 |  |  |  | extracted core |
+| tuning_full_cap | ≤ 5.1 | GHz | 4.869 | 4.848 | 4.758 | 4.869 | extracted core |
+| tuning_min_cap | ≥ 5.51 | GHz | 5.799 | 5.822 | 5.782 | 5.776 | extracted core |
+| tuning_overlap | ≥ 0 | MHz | 120.3 | 78.15 | 96.14 | 170.1 | extracted core |
+| lo_drive_i | ≥ 0.4 | V | 0.9653 | 0.9145 | 0.7503 | 0.887 | extracted core |
+| lo_drive_q | ≥ 0.4 | V | 0.9674 | 0.9163 | 0.7516 | 0.8888 | extracted core |
+| supply_current | ≤ 18 | mA | 16.03 |  |  |  | extracted core |
+| phase_noise | ≤ -102 | dBc/Hz | -113.5 | -113.9 | -111.9 | -111.6 | model |
+| phase_noise_stretch (stretch) | ≤ -110 | dBc/Hz | -113.5 | -113.9 | -111.9 | -111.6 | model |
+| model_freq_agreement | ≥ -2, ≤ 2 | % | 0.0018 | -0.000155 | 0.01607 | 0.01158 | model |
+| startup_seed | ≤ 1 | mV | 0.8403 | 0.8105 | 0.81 | 0.8632 | extracted core |
+| startup_sequence_adverse | ≥ 45, ≤ 135 | deg | 89.97 | 89.99 | 89.96 | 89.95 | extracted core |
+| tuning_sequence_low | ≥ 45 | deg | 89.91 | 89.94 | 89.93 | 89.93 | extracted core |
 | tuning_sequence_high | ≤ 135 | deg | 89.98 | 90 | 89.96 | 89.95 | extracted core |
-| lo_sequence | ≥ 45, ≤ 135 | deg | 89.95 | 89.95 | 89.95 | 89.96 | extracted core |
+| lo_sequence | ≥ 45, ≤ 135 | deg | 89.95 | 89.96 | 89.95 | 89.95 | extracted core |
 | stress_oxide | ≤ 0 | lines | 0 | 0 | 0 | 0 | extracted core |
-| bias_tail_margin | ≥ 0.05 | V | 0.177 | 0.1218 | 0.1128 | 0.246 | schematic |
-| vbsw_buffer_margin | ≥ 60 | deg | 73.22 | 79.21 | 102.8 | 68.9 | schematic |
-| phase_noise_code0 | ≤ -102 | dBc/Hz | -112.2 | -112.9 | -111 | -110.4 | model |
-| pn_tail | ≤ -112 | dBc/Hz | -114.9 | -115.3 | -113.6 | -113.4 | model |
-| pn_tail_code0 | ≤ -112 | dBc/Hz | -113.7 | -114.1 | -112.9 | -112.4 | model |
-| model_phase_sensitivity | ≥ 0.8, ≤ 1.25 |  | 1.03 |  |  |  | model |
+| bias_tail_margin | ≥ 0.05 | V | 0.174 | 0.1219 | 0.1116 | 0.2362 | schematic |
+| vbsw_buffer_margin | ≥ 60 | deg | 73.01 | 78.77 | 101.1 | 68.83 | schematic |
+| vtail_loop_margin | ≥ 60 | deg | 81.46 | 84.1 | 82.36 | 77.55 | schematic |
+| phase_noise_code0 | ≤ -102 | dBc/Hz | -112.1 | -113 | -111 | -110.4 | model |
+| pn_tail | ≤ -112 | dBc/Hz | -114.9 | -115.3 | -113.5 | -113.3 | model |
+| pn_tail_code0 | ≤ -112 | dBc/Hz | -113.7 | -114.2 | -113 | -112.4 | model |
+| model_phase_sensitivity | ≥ 0.8, ≤ 1.25 |  | 1.041 |  |  |  | model |
+| sleep_current | ≤ 1 | uA | 0.09438 | 0.002751 | 0.2236 | 3.822 | extracted core |
+| ready_current | ≤ 0.7 | mA | 0.5969 | 0.5773 | 0.5377 | 0.6183 | extracted core |
+| wake_time | ≤ 10 | us | 1.469 | 1.975 | 3.533 | 4.011 | extracted core |
+| pd_stop_time | ≤ 50 | ns | 10.45 | 11.74 | 11.19 | 8.828 | extracted core |
+| pd_stop_time_negative_seed | ≤ 50 | ns | 10.45 |  |  |  | extracted core |
+| pd_stop_current | ≤ 1 | uA | 0.09377 | 0.001957 | 0.2232 | 3.822 | extracted core |
+| pd_restart_sequence | ≥ 45, ≤ 135 | deg | 89.97 | 89.99 | 89.96 | 89.96 | extracted core |
+| pd_restart_sequence_negative_seed | ≥ 45, ≤ 135 | deg | 89.97 |  |  |  | extracted core |
+| wake_startup_time | ≤ 30 | ns | 5.021 | 6.276 | 6.887 | 4.505 | extracted core |
+| wake_startup_time_negative_seed | ≤ 30 | ns | 4.996 |  |  |  | extracted core |
+| wake_startup_sequence | ≥ 45, ≤ 135 | deg | 89.97 | 89.99 | 89.96 | 89.95 | extracted core |
+| wake_startup_sequence_negative_seed | ≥ 45, ≤ 135 | deg | 89.97 |  |  |  | extracted core |
 
 The mismatch rows are 30 fixed-seed samples at tt, and the phase error is
-taken at the LO outputs. The model predicts a phase-error sigma of
-0.332 degree at tt from the kit's own mismatch sigmas, against 0.336
-degree over the 30 samples. Both configurations ended SIGNOFF PASS, with
-signoff/pending holding only the datasheet, which the next commit wrote
-from this run. Three planted faults are caught: the bit 2 plate bias
-inverter fed from VDD (stress_oxide), the tail gate filter resistor drawn
-with width and length swapped (phase_noise, the model's row), and the via
-from the IP coupling track to the Q core's gate bus left out (LVS of the
-drawn core).
+taken at the LO outputs. Every row is met at every corner but two. The
+sleep current, and the current after PD rises in RUN, read 3.8 uA at
+ff_hot against at most 1 uA: 3.2 uA of it is the subthreshold current of
+the two cores' MS and tail stacks, which sit between the tanks at VDD and
+VSS, and only a change of the drawn core can cut it (doc/notes.rst, note
+31). Both rows stand in signoff/pending, so the configuration ends SIGNOFF
+OPEN. Four planted faults are caught: the bit 2 plate bias inverter fed
+from VDD (stress_oxide), the tail gate filter resistor drawn with width and
+length swapped (phase_noise, the model's row), the keeper's top device with
+its n-well on its drain (wake_time), and the via from the IP coupling track
+to the Q core's gate bus left out (LVS of the drawn core).
 
-The whole .ci/run took 41 min 43 s on this machine, of which 2084 s were the
-rows and 309 s the faults. The aim of 30 minutes is missed here. The
-commit before the model (eef9a7c), run the same way on the same machine,
-took 40 min 3 s, against 26 minutes on the machine of its own run, so this
-machine is slower by about half and the model bench with its fault costs
-about what the bias-noise bench did. The longest benches are the tuning
-bench (sixteen starts in one ngspice run, 7 to 11 minutes a corner) and the
-model at tt and code 4 (about 6 minutes on two threads).
+The rows of the whole circuit took 1986 s of this run. The longest benches
+are tuning (eight decks four at a time, 4.8 to 5.8 minutes a corner on the
+loaded machine), the model at tt and code 4 (5.5 minutes on two threads)
+and lo at tt and code 0 (4.6 minutes). Its faults check stopped at once on
+the tail filter patch, whose context had moved with the bias sheet, so the
+patch was remade and the whole .ci/run repeated, as given at the end of
+this section.
 
 The drawn core is judged by `signoff run signoff/qvco_core.toml`, which ended
 SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS
