@@ -136,13 +136,16 @@ length swapped (phase_noise, the model's row), the keeper's top device with
 its n-well on its drain (wake_time), and the via from the IP coupling track
 to the Q core's gate bus left out (LVS of the drawn core).
 
-The rows of the whole circuit took 1986 s of this run. The longest benches
-are tuning (eight decks four at a time, 4.8 to 5.8 minutes a corner on the
-loaded machine), the model at tt and code 4 (5.5 minutes on two threads)
-and lo at tt and code 0 (4.6 minutes). Its faults check stopped at once on
-the tail filter patch, whose context had moved with the bias sheet, so the
-patch was remade and the whole .ci/run repeated, as given at the end of
-this section.
+The faults check of that run stopped at once on the tail filter patch,
+whose context had moved with the bias sheet. The patch was remade, and the
+whole .ci/run was repeated the same way on a clean clone at commit
+155365b. It ended with exit 0 after 42 min 52 s, of which 2126 s were the
+rows and 379 s the faults, and its values.csv equals the one above line for
+line. signoff/modquad.toml ended SIGNOFF OPEN with the two rows above in
+signoff/pending and its three faults caught. The longest benches of that
+run were tuning (eight decks four at a time, 5.8 to 6.6 minutes a corner on
+the loaded machine), lo at tt and code 0 (6.0 minutes) and a phase sample
+at tt (4.8 minutes), with the model at tt and code 4 at 4.6 minutes.
 
 The drawn core is judged by `signoff run signoff/qvco_core.toml`, which ended
 SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS
@@ -153,8 +156,8 @@ limit of 0.5 fF. The core measures about 504 by 202 um (101,760 um2), and
 doc/qvco_core_layout.png shows it.
 
 The datasheet, doc/datasheet.rst, gives every figure with its source and
-run, the model's terms, the area, the standby current and the power-up
-time. The crossings of the specified ranges are recorded in
+run, the model's terms, the area, the supply current in each state, the
+wake time, the mode changes and the power-up time. The crossings of the specified ranges are recorded in
 doc/crossings.rst, with every row met, and the design failures met on the
 way in doc/notes.rst.
 
