@@ -6,6 +6,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 # ---------------------------------------------------------------- settings
 INLINED     = ("fixture.spice", "sources.spice")
@@ -96,6 +97,23 @@ def simulate(deck_text, folder):
     if done.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit status {done.returncode}"
         raise DeckError(f"{deck}: ngspice failed ({reason}), see run.log")
+
+
+def simulate_all(jobs, workers):
+    """Run (deck text, folder) pairs, a fixed number at a time, each in its own folder.
+
+    The first failure cancels the runs not yet started and is raised.
+    """
+    def one(job):
+        text, folder = job
+        simulate(text, folder)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        try:
+            list(pool.map(one, jobs))
+        except DeckError:
+            pool.shutdown(cancel_futures=True)
+            raise
 
 
 # ---------------------------------------------------------------- command benches

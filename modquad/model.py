@@ -10,7 +10,6 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -431,14 +430,11 @@ class Bench:
 
     def run(self, jobs):
         """Run (folder, deck text) pairs, two at a time, each in its own folder."""
-        def one(job):
-            folder, text = job
-            try:
-                decks.simulate(text, os.path.join(self.directory, folder))
-            except decks.DeckError as exc:
-                raise ModelError(str(exc)) from None
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            list(pool.map(one, jobs))
+        runs = [(text, os.path.join(self.directory, folder)) for folder, text in jobs]
+        try:
+            decks.simulate_all(runs, JOBS)
+        except decks.DeckError as exc:
+            raise ModelError(str(exc)) from None
 
     def path(self, folder, name):
         return os.path.join(self.directory, folder, name)

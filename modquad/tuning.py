@@ -6,7 +6,6 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from modquad import decks, iq
 
@@ -32,15 +31,8 @@ def code_deck(root, header, netlist, netlist_text, code):
 
 def run_decks(directory, texts, workers=WORKERS):
     """Run the deck of each code in its own folder, a fixed number at a time."""
-    def one(code):
-        decks.simulate(texts[code], code_folder(directory, code))
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        try:
-            list(pool.map(one, texts))
-        except decks.DeckError:
-            pool.shutdown(cancel_futures=True)
-            raise
+    decks.simulate_all([(texts[code], code_folder(directory, code)) for code in texts],
+                       workers)
 
 
 def collect(directory):

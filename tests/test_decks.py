@@ -134,3 +134,20 @@ def test_command_setup_needs_a_folder_and_both_files(tmp_path):
         decks.command_setup("", {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"})
     with pytest.raises(decks.DeckError, match="SIGNOFF_HEADER"):
         decks.command_setup(str(tmp_path), {"SIGNOFF_NETLIST": "n"})
+
+
+def test_simulate_all_runs_every_deck_in_its_folder(tmp_path, monkeypatch):
+    done = []
+    monkeypatch.setattr(decks, "simulate", lambda text, folder: done.append((text, folder)))
+    jobs = [(f"deck {index}\n", str(tmp_path / f"run{index}")) for index in range(5)]
+    decks.simulate_all(jobs, 2)
+    assert sorted(done) == jobs
+
+
+def test_simulate_all_raises_the_first_failure(tmp_path, monkeypatch):
+    def simulate(text, folder):
+        if text == "bad":
+            raise decks.DeckError(f"{folder}/run.sp: ngspice failed (exit status 1)")
+    monkeypatch.setattr(decks, "simulate", simulate)
+    with pytest.raises(decks.DeckError, match="ngspice failed"):
+        decks.simulate_all([("good", str(tmp_path / "a")), ("bad", str(tmp_path / "b"))], 1)
