@@ -453,6 +453,6 @@ falls across the depletion layer under the channel.
 - The wake time holds for a sleep entered from READY or RUN at least
   100 us after supply-on. A late IREF delays the wake by about its own
   delay (IREF 1 us late at ff_hot: 5.0 us, a scratch copy of the wake
-  bench).
+  bench on the extracted core at 5109c38).
 - Only qvco_core is drawn. The bias block, bank bias, midrail, followers and
   the coils are schematics or models, and their area is an estimate.

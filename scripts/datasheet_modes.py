@@ -86,11 +86,12 @@ def write_tables(run, run_name):
         sleep = read_log(run, "sleep", corner)
         rows.append([corner] + [f"{figure(sleep, 'sleep', corner, name):.3g}" for name in
                                 ("sleep_en_low_ua", "sleep_en_high_ua", "ready_ma")])
-    out += table(f"Supply current in each state, sleep bench ({run_name}).",
+    out += table(f"Supply current in each state, sleep bench, extracted core ({run_name}).",
                  ["Corner", "SLEEP, EN low (uA)", "SLEEP, EN high (uA)", "READY (mA)"], rows)
 
     rows = [[corner] + wake_row(read_log(run, "wake", corner), corner) for corner in CORNERS]
-    out += table(f"Time from PD low to each node inside its band, wake bench ({run_name}).",
+    out += table(f"Time from PD low to each node inside its band, wake bench, extracted core "
+                 f"({run_name}).",
                  ["Corner", "Fast paths on (us)"] + [f"{label} (us)" for label, _ in WAKE_NODES]
                  + ["Wake time (us)", "Last node"], rows)
 
@@ -104,7 +105,8 @@ def write_tables(run, run_name):
                 logs[bench] = read_log(run, bench, folder)
             cells.append(f"{figure(logs[bench], bench, folder, name):.{digits}f}")
         rows.append([label] + cells)
-    out += table(f"Mode changes, pd_stop, pd_restart and wake_start benches ({run_name}).",
+    out += table(f"Mode changes, pd_stop, pd_restart and wake_start benches, extracted core "
+                 f"({run_name}).",
                  ["Corner"] + [title for _, _, title, _ in MODE_FIGURES], rows)
 
     rows = []
@@ -116,7 +118,8 @@ def write_tables(run, run_name):
                      f"{figure(bias, 'bias', corner, 'vtail_enable_mv'):.2f}",
                      f"{figure(power, 'power_up', corner, 'vtail_settle_us'):.2f}",
                      f"{figure(power, 'power_up', corner, 'drive_settle_us'):.2f}"])
-    out += table(f"Enable and power-up, bias and power_up benches ({run_name}).",
+    out += table(f"Enable and power-up, bias and power_up benches, schematic ({run_name}; the "
+                 f"power_up bench, which no row uses, from signoff sim of the same commit).",
                  ["Corner", "Enable to 90% tail current (ns)", "VTAIL step at enable (mV)",
                   "VTAIL settled after power-up (us)", "Buffer settled after power-up (us)"],
                  rows)
