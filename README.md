@@ -146,6 +146,10 @@ signoff/pending and its three faults caught. The longest benches of that
 run were tuning (eight decks four at a time, 5.8 to 6.6 minutes a corner on
 the loaded machine), lo at tt and code 0 (6.0 minutes) and a phase sample
 at tt (4.8 minutes), with the model at tt and code 4 at 4.6 minutes.
+The model and tuning benches then came to share one deck runner, and the
+whole .ci/run was repeated the same way at commit 25f3941: exit 0 after
+37 min 5 s (1862 s of rows, 305 s of faults), with the same values.csv and
+the same verdicts.
 
 The drawn core is judged by `signoff run signoff/qvco_core.toml`, which ended
 SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS
