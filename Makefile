@@ -30,6 +30,11 @@ LVS_NETLIST      := build/lvs/qvco_core.spice
 STAND_IN         := build/standin/qvco_core.spice
 MERGED           := build/merged/qvco_core.spice
 
+# Drawn leaf blocks, each with layout/BLOCK.tcl and signoff/BLOCK.toml, and
+# those of them that hold kit resistors (EXTBlock markers added after Magic).
+BLOCKS           := $(basename $(notdir $(filter-out layout/qvco_core.tcl,$(wildcard layout/*.tcl))))
+RESISTOR_BLOCKS  := midrail
+
 .PHONY: all venv netlists layout layout-png test sim signoff crossings ci clean phase-breakdown \
         datasheet-plots
 
@@ -62,7 +67,7 @@ build/xschem/%.spice: xschem/%.sch
 # ---------------------------------------------------------------- drawn core
 # The LVS schematic takes the leaf cells without their estimated wire loads,
 # the schematic stand-in with them.
-layout: $(LAYOUT) $(LVS_NETLIST) $(STAND_IN) $(MERGED)
+layout: $(LAYOUT) $(LVS_NETLIST) $(STAND_IN) $(MERGED) $(BLOCKS:%=build/merged/%.spice)
 
 $(LAYOUT): layout/qvco_core.tcl layout/extblock.py
 	@mkdir -p $(@D)
@@ -88,6 +93,21 @@ $(MERGED): $(LAYOUT) $(LVS_NETLIST) signoff/qvco_core.toml | $(PYTHON)
 	@mkdir -p $(@D)
 	signoff extract signoff/qvco_core.toml qvco_core
 	$(PYTHON) -m modquad.fingers build/extracted/qvco_core.spice $(LVS_NETLIST) $@
+
+# ---------------------------------------------------------------- drawn blocks
+# Each block is drawn in its own folder, so that the generated device cells
+# of one script never overwrite another's, and its GDS lands beside the core's.
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout/$*
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*/magic.log 2>&1 || true
+	@grep '^$*:' build/layout/$*/magic.log
+	@grep -q '^$*: wrote' build/layout/$*/magic.log || { echo "layout: Magic did not write $@"; exit 1; }
+	$(if $(filter $*,$(RESISTOR_BLOCKS)),klayout -b -rd gds=$@ -r layout/extblock.py)
+
+build/merged/%.spice: build/layout/%.gds build/lvs/%.spice signoff/%.toml | $(PYTHON)
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m modquad.fingers build/extracted/$*.spice build/lvs/$*.spice $@
 
 layout-png: $(LAYOUT)
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/qvco_core_layout.png -r scripts/layout_png.py
