@@ -35,7 +35,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=AWAKE}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {foot, stacks the sink leakage in sleep} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1140 0 0 0 {name=C1 lvs_ignore=open model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1140 -30 0 1 {name=l13 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1140 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {output wire} 1080 50 0 0 0.2 0.2 {}
