@@ -28,7 +28,7 @@ C {lab_pin.sym} 180 160 0 0 {name=l6 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 220 190 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 160 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {resistive load only} 140 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 80 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 80 0 0 {name=CW0 lvs_ignore=open model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 400 50 0 1 {name=l9 sig_type=std_logic lab=P0}
 C {lab_pin.sym} 400 110 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 580 160 0 0 {name=l16 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 620 190 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 160 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {same as MN0} 540 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 80 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 80 0 0 {name=CW1 lvs_ignore=open model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 800 50 0 1 {name=l19 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 800 110 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 980 160 0 0 {name=l26 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 1020 190 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 160 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {same as MN0} 940 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 80 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 80 0 0 {name=CW2 lvs_ignore=open model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 50 0 1 {name=l29 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1200 110 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {line to both banks} 200 260 0 0 0.2 0.2 {}
