@@ -29,6 +29,10 @@ set var_units     4
 set var_w         5.5
 set var_nf        8
 set var_l         0.5
+set foot_w        10.0      ;# sleep footer: thick-oxide NMOS, five rows of
+set foot_l        0.45      ;# 144 fingers for the schematic's 7200 um
+set foot_nf       144
+set foot_rows     5
 
 # ================================================================ floorplan
 set pitch         1.80      ;# unit pitch, each unit on its own diffusion
@@ -43,7 +47,10 @@ set u_caps        33.0      ;# first cap of the rows
 set u_long        6.0       ;# coupling track of IP and QN
 set u_short       3.0       ;# coupling track of IN and QP
 set u_edge        252.0
-set y_south      -125.0
+set y_south      -194.0
+set y_foot       -124.5     ;# first footer row, below the plate resistors
+set foot_pitch    13.0
+set u_foot        4.5       ;# inner end of the footer rows
 set y_switch     -6.0      ;# bank switch and varactor row
 set y_vss        -84.0     ;# VSS line under the tail, out to the bank taps
 set u_var0       147.0     ;# first varactor coupling cap
@@ -136,6 +143,7 @@ proc tap {u1 y1 u2 y2} {
 set unit  [magic::gencell_makecell sg13g2::sg13_lv_nmos w $pair_w l $pair_l nf 2]
 set dummy [magic::gencell_makecell sg13g2::sg13_lv_nmos w $pair_w l $pair_l nf 1]
 set tail  [magic::gencell_makecell sg13g2::sg13_lv_nmos w $tail_w l $tail_l nf $tail_nf botc 0]
+set foot  [magic::gencell_makecell sg13g2::sg13_hv_nmos w $foot_w l $foot_l nf $foot_nf botc 0]
 set ccap  [magic::gencell_makecell sg13g2::cap_cmim w $cc_side l $cc_side]
 set rbias [magic::gencell_makecell sg13g2::rppd w 0.5 l $rb_l bar 0 guard 0]
 set ucap  [magic::gencell_makecell sg13g2::cap_cmim w $unit_side l $unit_side]
@@ -311,13 +319,114 @@ proc core_half {} {
         set u [slot_u $k]
         vbus metal4 $u $y_vss [expr {$y_mc-11.8}] $strap_w
         foreach y [list [expr {$y_mc-11.8}] [expr {$y_ms-11.8}] $y_tap_tail] { stack $u $y }
-        foreach y $rows { via3 $u [expr {$y-0.8}] }
         via3 $u $y_vss
     }
+
+    # ------------------------------------------------------------ tail sources to the footer
+    # FOOT straps between the tail straps take every row's source bus to a
+    # metal5 sheet, which runs down past the VSS line to the footer rows.
+    set k 1
+    foreach kind [lrange $pattern 1 end-2] {
+        set u [expr {[slot_u $k] + 1.48}]
+        vbus metal4 $u [expr {$y_bottom-0.8}] [expr {[lindex $rows 0]-0.8}] $strap_w
+        foreach y $rows {
+            via3 $u [expr {$y-0.8}]
+            via4 $u [expr {$y-0.8}]
+        }
+        incr k
+    }
+    rect metal5 [expr {[slot_u 1]+0.9}] [expr {[lindex $rows 0]-0.5}] [expr {[slot_u 8]+1.8}] [expr {$::y_foot+3.0}]
 
     # ------------------------------------------------------------ tail gate to the south edge
     vbus metal4 29.2 [expr {$y_south+2.0}] [expr {$y_tail+2.5}] 0.6
     via3 29.2 [expr {$y_south+2.0}]
+}
+
+# ================================================================ sleep footer
+# Five rows under the plate resistors. In each row two metal3 buses take the
+# drain columns (FOOT) and two the source columns (VSS). FOOT verticals rise
+# through via4 to the metal5 sheet that comes down from the tail, and VSS
+# verticals run down to the metal5 VSS bar under the rows. Verticals keep
+# clear of the drops that cross the rows on metal4.
+set foot_bus      {3.5 F 1.0 S -1.5 F -4.0 S}
+set foot_clear    {10.0 26.2 29.2 35.2 73.735 74.735 75.735 87.235 88.235 89.235 114.235 115.235 116.235}
+
+proc foot_row_u2 {} { expr {$::u_foot + $::foot_nf * 0.83 + 1.0} }
+proc foot_y {r} { expr {$::y_foot - $r * $::foot_pitch} }
+proc foot_bar_y {} { expr {[foot_y [expr {$::foot_rows - 1}]] - 8.5} }
+
+proc footer {} {
+    global foot foot_nf foot_rows foot_bus foot_clear u_foot diff_dy y_vss
+    set u_mid [expr {$u_foot + $foot_nf * 0.83 / 2.0 + 0.5}]
+    set u_lo  [expr {$u_foot - 0.5}]
+    set u_hi  [foot_row_u2]
+
+    # ------------------------------------------------------------ rows
+    for {set r 0} {$r < $foot_rows} {incr r} {
+        set y [foot_y $r]
+        place $foot foot$r $u_mid [expr {$y + $diff_dy}]
+        set i 0
+        foreach u [columns foot$r $foot_nf] {
+            set net [expr {$i % 2 == 0 ? "F" : "S"}]
+            foreach {dy kind} $foot_bus {
+                if {$kind eq $net} { via2 $u [expr {$y+$dy}] }
+            }
+            incr i
+        }
+        foreach {dy kind} $foot_bus { hbus metal3 $u_lo $u_hi [expr {$y+$dy}] 1.0 }
+
+        # gates on a metal3 AWAKE bus over the top bar
+        set y_g [gate_bar foot$r $foot_nf top]
+        for {set u [expr {$u_foot + 2.0}]} {$u < $u_hi - 2.0} {set u [expr {$u + 10.0}]} {
+            rect via2 [expr {$u-0.10}] [expr {$y_g-0.10}] [expr {$u+0.10}] [expr {$y_g+0.10}]
+        }
+        hbus metal3 $u_lo [expr {$u_hi + 2.0}] $y_g 0.6
+        via3 [expr {$u_hi + 1.5}] $y_g
+        tap $u_lo [expr {$y-6.4}] $u_hi [expr {$y-6.0}]
+    }
+
+    # ------------------------------------------------------------ verticals
+    set y_top [expr {[foot_y 0] + 3.5}]
+    set y_low [expr {[foot_y [expr {$foot_rows - 1}]] - 4.0}]
+    set y_bar [foot_bar_y]
+    set k 0
+    for {set u [expr {$u_foot + 1.5}]} {$u < $u_hi - 1.0} {set u [expr {$u + 3.0}]} {
+        set kind [expr {$k % 2 == 0 ? "F" : "S"}]
+        incr k
+        set clear 1
+        foreach c $foot_clear { if {abs($u - $c) < 1.6} { set clear 0 } }
+        if {!$clear} { continue }
+        if {$kind eq "F"} {
+            vbus metal4 $u [expr {$y_low+1.5}] $y_top 1.2
+        } else {
+            set top [expr {$u < 70.0 ? $y_vss : [foot_y 0] + 1.0}]
+            vbus metal4 $u $y_bar $top 1.2
+            if {$u < 70.0} { via3 $u $y_vss }
+            via4 $u $y_bar
+        }
+        for {set r 0} {$r < $foot_rows} {incr r} {
+            set y [foot_y $r]
+            foreach {dy bus} $foot_bus {
+                if {$bus ne $kind} { continue }
+                via3 $u [expr {$y+$dy}]
+                if {$kind eq "F"} { via4 $u [expr {$y+$dy}] }
+            }
+            if {$kind eq "S"} { stack $u [expr {$y-6.2}] }
+        }
+    }
+
+    # ------------------------------------------------------------ FOOT strips and VSS bar
+    # one metal5 strip a row, because metal5 wider than 30 um needs slits
+    for {set r 0} {$r < $foot_rows} {incr r} {
+        set y [foot_y $r]
+        rect metal5 $u_lo [expr {$y-4.6}] $u_hi [expr {$y+4.5}]
+    }
+    rect metal5 0.0 [expr {$y_bar-1.5}] $u_hi [expr {$y_bar+1.5}]
+
+    # ------------------------------------------------------------ AWAKE to the south edge
+    set u_awake [expr {$u_hi + 1.5}]
+    vbus metal4 $u_awake [south_y AWAKE] [expr {[foot_y 0] + 6.0}] 0.6
+    via3 $u_awake [south_y AWAKE]
 }
 
 # ================================================================ MS gate coupling and bias
@@ -476,7 +585,7 @@ set unit_pitch 9.0
 set y_tap     6.0
 
 # south edge buses, metal3 across the whole core
-array set south {VTAIL 2.0 VBSW 0.5 VTUNE -1.0 VVG -2.5 P0 -4.0 P1 -5.5 P2 -7.0 B0 -8.5 B1 -10.0 B2 -11.5}
+array set south {AWAKE 3.5 VTAIL 2.0 VBSW 0.5 VTUNE -1.0 VVG -2.5 P0 -4.0 P1 -5.5 P2 -7.0 B0 -8.5 B1 -10.0 B2 -11.5}
 proc south_y {net} { expr {$::y_south + $::south($net)} }
 
 proc drop {net u y_from} {
@@ -683,6 +792,7 @@ if {[catch {
 foreach s {-1 1} {
     set side $s
     core_half
+    footer
     gate_coupling
     tank_rails
     coupling_channel
@@ -717,7 +827,10 @@ foreach net {B2 B1 B0 P2 P1 P0 VTUNE VVG VBSW VTAIL} {
     set y [south_y $net]
     pin $net metal3 -1.0 [expr {$y-0.3}] 1.0 [expr {$y+0.3}]
 }
-pin VSS   metal3 -1.0 [expr {$y_vss-0.5}] 1.0 [expr {$y_vss+0.5}]
+set y_bar [foot_bar_y]
+pin VSS   metal5 -1.0 [expr {$y_bar-1.5}] 1.0 [expr {$y_bar+1.5}]
+set y [south_y AWAKE]
+pin AWAKE metal3 -1.0 [expr {$y-0.3}] 1.0 [expr {$y+0.3}]
 
 } message]} {
     puts "qvco_core: drawing failed: $message"
@@ -735,7 +848,7 @@ foreach {why boxes} [drc listall why] {
 }
 
 cd $root/build/layout
-writeall force qvco_core $unit $dummy $tail $ccap $rbias $ucap $vcap $rplate $rgate {*}$switch_cells $var_cells
+writeall force qvco_core $unit $dummy $tail $foot $ccap $rbias $ucap $vcap $rplate $rgate {*}$switch_cells $var_cells
 gds write qvco_core.gds
 puts "qvco_core: wrote build/layout/qvco_core.gds"
 quit -noprompt

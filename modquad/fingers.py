@@ -16,7 +16,7 @@ import re
 import sys
 from collections import defaultdict
 
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 AREA_KEYS  = ("ad", "as", "pd", "ps")
 SCALE      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 

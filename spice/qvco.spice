@@ -8,7 +8,7 @@
 .subckt qvco VDD VSS PD EN IREF B2 B1 B0 VTUNE LOIP LOIN LOQP LOQN IP IN QP QN
 
 * ---------------------------------------------------------------- core
-XCORE    IP IN QP QN B2 B1 B0 P2 P1 P0 VTUNE VVG VBSW VTAIL VSS     qvco_core
+XCORE    IP IN QP QN B2 B1 B0 P2 P1 P0 VTUNE VVG VBSW VTAIL VSS AWAKE qvco_core
 
 * ---------------------------------------------------------------- bias
 XBIAS    VDD VSS PD EN IREF VTAIL VBSW VFOL AWAKE           bias

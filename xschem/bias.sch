@@ -68,18 +68,18 @@ C {lab_pin.sym} 1120 260 0 0 {name=l30 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1160 290 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 260 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {internal enable} 1080 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 520 0 0 {name=M9 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 520 0 0 {name=M9 w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 140 490 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 520 0 0 {name=l34 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 140 550 0 1 {name=l35 sig_type=std_logic lab=AWAKE}
 C {lab_pin.sym} 140 520 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {drives the four follower feet} 60 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=M10 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {35 pF of footer gates, 15 ns} 60 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=M10 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 490 0 1 {name=l37 sig_type=std_logic lab=AWAKE}
 C {lab_pin.sym} 440 520 0 0 {name=l38 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 480 550 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 520 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {follower foot driver} 400 570 0 0 0.2 0.2 {}
+T {AWAKE driver, footers and follower feet} 400 570 0 0 0.2 0.2 {}
 T {--------------------------------------------------------
 Wake timer, fast paths on until IREF has drawn the timer down
 --------------------------------------------------------} 40 930 0 0 0.25 0.25 {}
@@ -157,7 +157,7 @@ T {loop probe, 0 V, short in layout} 60 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 2080 0 0 {name=M22 w=7.2u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2050 0 1 {name=l85 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 440 2080 0 0 {name=l86 sig_type=std_logic lab=reference_gate}
-C {lab_pin.sym} 480 2110 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 2110 0 1 {name=l87 sig_type=std_logic lab=reference_foot}
 C {lab_pin.sym} 480 2080 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {tail unit, gate on the filtered line, 1:60} 400 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 2080 0 0 {name=RF model=rhigh w=0.5u l=340u b=0 m=1 body=VSS spiceprefix=X}
@@ -295,7 +295,7 @@ T {MS copy, 1:24, one 6u finger} 60 4470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 4420 0 0 {name=M42 w=1.0u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 4390 0 1 {name=l171 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} 440 4420 0 0 {name=l172 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 480 4450 0 1 {name=l173 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 4450 0 1 {name=l173 sig_type=std_logic lab=replica_foot}
 C {lab_pin.sym} 480 4420 0 1 {name=l174 sig_type=std_logic lab=VSS}
 T {triode tail copy sets margin} 400 4470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 4420 0 0 {name=M43 w=20u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -424,3 +424,18 @@ C {sg13g2_pr/cap_cpara.sym} 800 6500 0 0 {name=C3 model=cparasitic C=20f spicepr
 C {lab_pin.sym} 800 6470 0 1 {name=l247 sig_type=std_logic lab=VFOL}
 C {lab_pin.sym} 800 6530 0 1 {name=l248 sig_type=std_logic lab=VSS}
 T {sink gate line wire} 740 6550 0 0 0.2 0.2 {}
+T {--------------------------------------------------------
+Footer copies, the drop under the cores' tails
+--------------------------------------------------------} 40 6900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 7040 0 0 {name=M57 w=120u l=0.45u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 7010 0 1 {name=l240 sig_type=std_logic lab=reference_foot}
+C {lab_pin.sym} 100 7040 0 0 {name=l241 sig_type=std_logic lab=AWAKE}
+C {lab_pin.sym} 140 7070 0 1 {name=l242 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 7040 0 1 {name=l243 sig_type=std_logic lab=VSS}
+T {1:60 of a tail footer, as the reference is of the tail} 60 7090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 7040 0 0 {name=M58 w=155u l=0.45u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 7010 0 1 {name=l244 sig_type=std_logic lab=replica_foot}
+C {lab_pin.sym} 440 7040 0 0 {name=l245 sig_type=std_logic lab=AWAKE}
+C {lab_pin.sym} 480 7070 0 1 {name=l246 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 7040 0 1 {name=l247 sig_type=std_logic lab=VSS}
+T {1:46 of a tail footer, as the replica current is of the tail} 400 7090 0 0 0.2 0.2 {}

@@ -15,6 +15,7 @@ C {ipin.sym} -380 -670 0 0 {name=p4 lab=CN}
 C {ipin.sym} -380 -640 0 0 {name=p5 lab=VBSW}
 C {ipin.sym} -380 -610 0 0 {name=p6 lab=VTAIL}
 C {iopin.sym} -380 -580 0 0 {name=p7 lab=VSS}
+C {ipin.sym} -380 -550 0 0 {name=p8 lab=AWAKE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MC1A l=0.2u w=36u ng=2 model=sg13_lv_nmos spiceprefix=X m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MS1A l=0.2u w=36u ng=2 model=sg13_lv_nmos spiceprefix=X m=1}
 N 20 -430 20 -470 {lab=OUTP}
@@ -175,10 +176,18 @@ N 1000 -80 1000 -160 {lab=TAIL}
 C {lab_wire.sym} 1000 -160 0 0 {name=lt sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 960 -50 0 0 {name=ltg sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 1000 -50 0 1 {name=ltb sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000 -20 0 1 {name=lts sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 -20 0 1 {name=lts sig_type=std_logic lab=FOOT}
 T {MT: 6 mA, L 1u for low
 noise, 3.6u fingers as
 the IREF diode, 1:60} 1040 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 150 0 0 {name=MF l=0.45u w=7200u ng=720 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1000 120 0 1 {name=lfd sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 960 150 0 0 {name=lfg sig_type=std_logic lab=AWAKE}
+C {lab_pin.sym} 1000 150 0 1 {name=lfb sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 180 0 1 {name=lfs sig_type=std_logic lab=VSS}
+T {MF: sleep footer, thick oxide
+for pA off current, 7 mV at
+ss_hot, 1.14 V, 720 10u fingers} 1040 140 0 0 0.15 0.15 {}
 T {estimated wire loads, dropped from LVS} -400 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -300 200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} -300 170 0 0 {name=lw0a sig_type=std_logic lab=OUTP}

@@ -25,8 +25,8 @@ VIREF    IREF_SRC  IREF 0
 
 * ---------------------------------------------------------------- device
 XBIAS    VDD 0 0 EN IREF VTAIL VBSW VFOL AWAKE     bias
-XCORE_I  VDDI VDDI VDD VDD VBSW VTAIL 0    core
-XCORE_Q  VDD VDD VDD VDD VBSW VTAIL 0      core
+XCORE_I  VDDI VDDI VDD VDD VBSW VTAIL 0 AWAKE    core
+XCORE_Q  VDD VDD VDD VDD VBSW VTAIL 0 AWAKE      core
 XFOL_IP  VDD VDD LOIP VFOL AWAKE 0         follower
 XFOL_IN  VDD VDD LOIN VFOL AWAKE 0         follower
 XFOL_QP  VDD VDD LOQP VFOL AWAKE 0         follower
@@ -38,7 +38,8 @@ XFOL_QN  VDD VDD LOQN VFOL AWAKE 0         follower
 alter @ven[pulse] = [ $&supply $&supply 2n 100p 100p 1 2 ]
 op
 let tail_vdsat_v = @n.xcore_i.xmt.nsg13_lv_nmos[vdss]
-let tail_margin_v = v(xcore_i.tail) - tail_vdsat_v
+let tail_margin_v = v(xcore_i.tail) - v(xcore_i.foot) - tail_vdsat_v
+let foot_drop_mv = 1000 * v(xcore_i.foot)
 let tail_ma = 1000 * @n.xcore_i.xmt.nsg13_lv_nmos[ids]
 let sink_ma = 1000 * @n.xfol_ip.xm2.nsg13_lv_nmos[ids]
 let idd_dc_ma = -1000 * (i(vdd) + i(vddi))
@@ -53,6 +54,7 @@ echo "tail_node_v = $&tail_node_v"
 echo "stack_mid_v = $&stack_mid_v"
 echo "tail_vdsat_v = $&tail_vdsat_v"
 echo "tail_margin_v = $&tail_margin_v"
+echo "foot_drop_mv = $&foot_drop_mv"
 echo "tail_ma = $&tail_ma"
 echo "sink_ma = $&sink_ma"
 echo "idd_dc_ma = $&idd_dc_ma"

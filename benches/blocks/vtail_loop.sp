@@ -24,8 +24,8 @@ VIREF    IREF_SRC  IREF 0
 
 * ---------------------------------------------------------------- device and loads
 XBIAS    VDD 0 0 EN IREF VTAIL VBSW VFOL AWAKE     bias
-XCORE_I  VDD VDD VDD VDD VBSW VTAIL 0      core
-XCORE_Q  VDD VDD VDD VDD VBSW VTAIL 0      core
+XCORE_I  VDD VDD VDD VDD VBSW VTAIL 0 AWAKE      core
+XCORE_Q  VDD VDD VDD VDD VBSW VTAIL 0 AWAKE      core
 XFOL_IP  VDD VDD LOIP VFOL AWAKE 0         follower
 XFOL_IN  VDD VDD LOIN VFOL AWAKE 0         follower
 XFOL_QP  VDD VDD LOQP VFOL AWAKE 0         follower
