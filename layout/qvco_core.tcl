@@ -324,7 +324,8 @@ proc core_half {} {
 
     # ------------------------------------------------------------ tail sources to the footer
     # FOOT straps between the tail straps take every row's source bus to a
-    # metal5 sheet, which runs down past the VSS line to the footer rows.
+    # metal5 sheet under the TopMetal1 spine, which runs down past the VSS
+    # line to the footer rows.
     set k 1
     foreach kind [lrange $pattern 1 end-2] {
         set u [expr {[slot_u $k] + 1.48}]
@@ -335,7 +336,10 @@ proc core_half {} {
         }
         incr k
     }
-    rect metal5 [expr {[slot_u 1]+0.9}] [expr {[lindex $rows 0]-0.5}] [expr {[slot_u 8]+1.8}] [expr {$::y_foot+3.0}]
+    set u1 [expr {[slot_u 1]+0.9}]
+    set u2 [expr {[slot_u 8]+1.8}]
+    top_sheet $u1 [expr {[lindex $rows 0]-0.5}] $u2 [expr {$::y_foot+3.0}]
+    rect metal6 $::spine_u1 [expr {[lindex $rows 0]-0.5}] $::spine_u2 [expr {$::y_foot+3.0}]
 
     # ------------------------------------------------------------ tail gate to the south edge
     vbus metal4 29.2 [expr {$y_south+2.0}] [expr {$y_tail+2.5}] 0.6
@@ -344,19 +348,31 @@ proc core_half {} {
 
 # ================================================================ sleep footer
 # Five rows under the plate resistors. In each row two metal3 buses take the
-# drain columns (FOOT) and two the source columns (VSS). FOOT verticals rise
-# through via4 to the metal5 sheet that comes down from the tail, and VSS
-# verticals run down to the metal5 VSS bar under the rows. Verticals keep
-# clear of the drops that cross the rows on metal4.
+# drain columns (FOOT) and two the source columns (VSS). FOOT rises through
+# short metal4 islands to a metal5 and a TopMetal1 strip over each row, and
+# the TopMetal1 strips hang from a spine that comes down over the tail. VSS
+# verticals run down to a metal5 and TopMetal1 bar under the rows, which
+# carries the VSS port. Verticals keep clear of the drops that cross the
+# rows on metal4. Every sheet stays under the 30 um width that needs slits.
 set foot_bus      {3.5 F 1.0 S -1.5 F -4.0 S}
 set foot_clear    {10.0 26.2 29.2 35.2 73.735 74.735 75.735 87.235 88.235 89.235 114.235 115.235 116.235}
+set spine_u1      8.5
+set spine_u2      33.5
 
 proc foot_row_u2 {} { expr {$::u_foot + $::foot_nf * 0.83 + 1.0} }
 proc foot_y {r} { expr {$::y_foot - $r * $::foot_pitch} }
-proc foot_bar_y {} { expr {[foot_y [expr {$::foot_rows - 1}]] - 8.5} }
+proc foot_bar_y {} { expr {[foot_y [expr {$::foot_rows - 1}]] - 10.0} }
+
+# metal5 and TopMetal1 over one box, joined by a TopVia1 array
+proc top_sheet {u1 y1 u2 y2} {
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    rect metal5 $u1 $y1 $u2 $y2
+    rect metal6 $u1 $y1 $u2 $y2
+    rect via5 [expr {$u1+0.5}] [expr {$y1+0.5}] [expr {$u2-0.5}] [expr {$y2-0.5}]
+}
 
 proc footer {} {
-    global foot foot_nf foot_rows foot_bus foot_clear u_foot diff_dy y_vss
+    global foot foot_nf foot_rows foot_bus foot_clear u_foot diff_dy y_vss spine_u1 spine_u2
     set u_mid [expr {$u_foot + $foot_nf * 0.83 / 2.0 + 0.5}]
     set u_lo  [expr {$u_foot - 0.5}]
     set u_hi  [foot_row_u2]
@@ -383,29 +399,27 @@ proc footer {} {
         hbus metal3 $u_lo [expr {$u_hi + 2.0}] $y_g 0.6
         via3 [expr {$u_hi + 1.5}] $y_g
         tap $u_lo [expr {$y-6.4}] $u_hi [expr {$y-6.0}]
+        top_sheet $u_lo [expr {$y-4.6}] $u_hi [expr {$y+4.5}]
     }
 
-    # ------------------------------------------------------------ verticals
-    set y_top [expr {[foot_y 0] + 3.5}]
-    set y_low [expr {[foot_y [expr {$foot_rows - 1}]] - 4.0}]
+    # ------------------------------------------------------------ FOOT islands and VSS verticals
     set y_bar [foot_bar_y]
     set k 0
     for {set u [expr {$u_foot + 1.5}]} {$u < $u_hi - 1.0} {set u [expr {$u + 3.0}]} {
         set kind [expr {$k % 2 == 0 ? "F" : "S"}]
         incr k
         set clear 1
-        foreach c $foot_clear { if {abs($u - $c) < 1.6} { set clear 0 } }
+        foreach c $foot_clear { if {abs($u - $c) < 1.8} { set clear 0 } }
         if {!$clear} { continue }
-        if {$kind eq "F"} {
-            vbus metal4 $u [expr {$y_low+1.5}] $y_top 1.2
-        } else {
+        if {$kind eq "S"} {
             set top [expr {$u < 70.0 ? $y_vss : [foot_y 0] + 1.0}]
-            vbus metal4 $u $y_bar $top 1.2
+            vbus metal4 $u $y_bar $top 1.6
             if {$u < 70.0} { via3 $u $y_vss }
             via4 $u $y_bar
         }
         for {set r 0} {$r < $foot_rows} {incr r} {
             set y [foot_y $r]
+            if {$kind eq "F"} { vbus metal4 $u [expr {$y-1.5}] [expr {$y+3.5}] 1.0 }
             foreach {dy bus} $foot_bus {
                 if {$bus ne $kind} { continue }
                 via3 $u [expr {$y+$dy}]
@@ -415,13 +429,9 @@ proc footer {} {
         }
     }
 
-    # ------------------------------------------------------------ FOOT strips and VSS bar
-    # one metal5 strip a row, because metal5 wider than 30 um needs slits
-    for {set r 0} {$r < $foot_rows} {incr r} {
-        set y [foot_y $r]
-        rect metal5 $u_lo [expr {$y-4.6}] $u_hi [expr {$y+4.5}]
-    }
-    rect metal5 0.0 [expr {$y_bar-1.5}] $u_hi [expr {$y_bar+1.5}]
+    # ------------------------------------------------------------ spine and VSS bar
+    rect metal6 $spine_u1 [expr {[foot_y [expr {$foot_rows - 1}]] - 4.6}] $spine_u2 [expr {$::y_foot + 4.5}]
+    top_sheet 0.0 [expr {$y_bar-2.5}] $u_hi [expr {$y_bar+2.5}]
 
     # ------------------------------------------------------------ AWAKE to the south edge
     set u_awake [expr {$u_hi + 1.5}]

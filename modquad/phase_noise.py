@@ -27,8 +27,9 @@ LOCKED_PAIR     = 0.5
 
 # I core only. The Q core is its mirror image and is not run.
 TANK_NODES      = ("ip", "in")
-CORE_NET        = re.compile(r"(?:^|\.)xcore_i[._](x1|x2|tail)$")
+CORE_NET        = re.compile(r"(?:^|\.)xcore_i[._](x1|x2|tail|foot)$")
 TAIL_GATE       = re.compile(r"(?:^|\.)vtail$")
+FOOT_GATE       = re.compile(r"(?:^|\.)awake$")
 FORCED_COLUMNS  = {"ip": ("v(ip)", "i(vsip)"), "in": ("v(in)", "i(vsin)")}
 
 # The 2nd Fourier coefficient of sin(phi)*sign(cos(phi))
@@ -308,11 +309,14 @@ def core_devices(listing_text):
     """MC, MS and tail devices of the I core, by their nets in the expanded listing.
 
     MC has one channel terminal on a tank node and the other on x1 or x2, MS
-    runs from x1 or x2 to the tail node, and the tail device from the tail
-    node to ground with its gate on VTAIL. Drain and source are not told apart,
-    because extraction may swap them.
+    runs from x1 or x2 to the tail node, the tail device from the tail node
+    to the footer with its gate on VTAIL, and the footer from there to ground
+    with its gate on AWAKE. The footer's noise reaches the tanks only through
+    the tail current, so it joins the tail group. Drain and source are not
+    told apart, because extraction may swap them.
     """
     groups = {"mc": [], "ms": [], "tail": []}
+    footers = []
     for line in listing_text.splitlines():
         match = re.match(r"\s*\d+\s*:\s*(n\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", line, re.I)
         if not match:
@@ -327,11 +331,16 @@ def core_devices(listing_text):
             groups["mc"].append(name)
         elif "tail" in kinds and kinds & {"x1", "x2"}:
             groups["ms"].append(name)
-        elif "tail" in kinds and "0" in kinds and TAIL_GATE.search(gate):
+        elif "tail" in kinds and "foot" in kinds and TAIL_GATE.search(gate):
             groups["tail"].append(name)
-    if not groups["mc"] or len(groups["mc"]) != len(groups["ms"]) or len(groups["tail"]) != 1:
+        elif "foot" in kinds and "0" in kinds and FOOT_GATE.search(gate):
+            footers.append(name)
+    if (not groups["mc"] or len(groups["mc"]) != len(groups["ms"]) or len(groups["tail"]) != 1
+            or len(footers) != 1):
         raise PhaseNoiseError(f"I core devices not found by their nets: {len(groups['mc'])} MC, "
-                              f"{len(groups['ms'])} MS, {len(groups['tail'])} tail")
+                              f"{len(groups['ms'])} MS, {len(groups['tail'])} tail, "
+                              f"{len(footers)} footer")
+    groups["tail"] += footers
     return groups
 
 

@@ -185,7 +185,8 @@ def test_core_terms_known_answer(tmp_path):
     coupled = 10 * math.log10(0.5 * (1 + math.tan(THETA) ** 2))
     s_ms = 2 * known.MS_CARRIER_A ** 2
     s_mc = 2 * known.MC_CARRIER_A ** 2
-    s_tail = known.TAIL_DRAIN_A ** 2 + known.TAIL_GATE_A ** 2 + known.TAIL_FLICKER_A ** 2
+    s_tail = (known.TAIL_DRAIN_A ** 2 + known.TAIL_GATE_A ** 2 + known.TAIL_FLICKER_A ** 2
+              + known.FOOT_DRAIN_A ** 2)
 
     assert figures["gamma_ms"] == pytest.approx(1 / 3, abs=2e-3)
     assert figures["gamma_mc"] == figures["gamma_ms"]
@@ -225,17 +226,18 @@ def test_core_terms_groups_by_nets():
     groups = pn.core_devices(text)
     assert groups == {"mc": ["n.xdut.xcore.xm4.nsg13_lv_nmos", "n.xdut.xcore.xm0.nsg13_lv_nmos"],
                       "ms": ["n.xdut.xcore.xm28.nsg13_lv_nmos", "n.xdut.xcore.xm32.nsg13_lv_nmos"],
-                      "tail": ["n.xdut.xcore.xm16.nsg13_lv_nmos"]}
+                      "tail": ["n.xdut.xcore.xm16.nsg13_lv_nmos", "n.xdut.xcore.xm17.nsg13_hv_nmos"]}
 
 
 def test_core_terms_schematic_names():
     text = "\n".join([
         "  1 : n.xdut.xcore.xcore_i.xmc1a.nsg13_lv_nmos ip qn xdut.xcore.xcore_i.x1 0 m",
         "  2 : n.xdut.xcore.xcore_i.xms1a.nsg13_lv_nmos xdut.xcore.xcore_i.x1 g xdut.xcore.xcore_i.tail 0 m",
-        "  3 : n.xdut.xcore.xcore_i.xmt.nsg13_lv_nmos xdut.xcore.xcore_i.tail xdut.vtail 0 0 m",
+        "  3 : n.xdut.xcore.xcore_i.xmt.nsg13_lv_nmos xdut.xcore.xcore_i.tail xdut.vtail xdut.xcore.xcore_i.foot 0 m",
+        "  4 : n.xdut.xcore.xcore_i.xmf.nsg13_hv_nmos xdut.xcore.xcore_i.foot xdut.awake 0 0 m",
     ])
     groups = pn.core_devices(text)
-    assert [len(groups[name]) for name in ("mc", "ms", "tail")] == [1, 1, 1]
+    assert [len(groups[name]) for name in ("mc", "ms", "tail")] == [1, 1, 2]
 
 
 @pytest.mark.parametrize("broken", ["fail_truncated.raw", "fail_garbled.raw", "fail_nan.raw",
@@ -257,9 +259,10 @@ def test_core_terms_missing_file_fails(tmp_path, name):
         terms(folder, record)
 
 
-def test_core_terms_without_tail_fails(tmp_path):
+@pytest.mark.parametrize("listing", ["fail_devices.txt", "fail_devices_footer.txt"])
+def test_core_terms_without_tail_or_footer_fails(tmp_path, listing):
     folder, record = good_case(tmp_path)
-    shutil.copy(os.path.join(CASES, "fail_devices.txt"), os.path.join(folder, "devices.txt"))
+    shutil.copy(os.path.join(CASES, listing), os.path.join(folder, "devices.txt"))
     with pytest.raises(pn.PhaseNoiseError):
         terms(folder, record)
 

@@ -154,12 +154,12 @@ C {devices/ammeter.sym} 120 2080 0 0 {name=Vref savecurrent=false spice_ignore=0
 C {lab_pin.sym} 120 2050 0 1 {name=l83 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 120 2110 0 1 {name=l84 sig_type=std_logic lab=reference_gate}
 T {loop probe, 0 V, short in layout} 60 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 2080 0 0 {name=M22 w=7.2u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 2080 0 0 {name=M22 w=7.5u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2050 0 1 {name=l85 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 440 2080 0 0 {name=l86 sig_type=std_logic lab=reference_gate}
 C {lab_pin.sym} 480 2110 0 1 {name=l87 sig_type=std_logic lab=reference_foot}
 C {lab_pin.sym} 480 2080 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {tail unit, gate on the filtered line, 1:60} 400 2130 0 0 0.2 0.2 {}
+T {tail unit, gate on the filtered line, 1:57.6 for the MC oxide margin} 400 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 2080 0 0 {name=RF model=rhigh w=0.5u l=340u b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 800 2050 0 1 {name=l89 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 800 2110 0 1 {name=l90 sig_type=std_logic lab=VTAIL}
@@ -427,12 +427,12 @@ T {sink gate line wire} 740 6550 0 0 0.2 0.2 {}
 T {--------------------------------------------------------
 Footer copies, the drop under the cores' tails
 --------------------------------------------------------} 40 6900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 7040 0 0 {name=M57 w=120u l=0.45u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 7040 0 0 {name=M57 w=125u l=0.45u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 7010 0 1 {name=l240 sig_type=std_logic lab=reference_foot}
 C {lab_pin.sym} 100 7040 0 0 {name=l241 sig_type=std_logic lab=AWAKE}
 C {lab_pin.sym} 140 7070 0 1 {name=l242 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 7040 0 1 {name=l243 sig_type=std_logic lab=VSS}
-T {1:60 of a tail footer, as the reference is of the tail} 60 7090 0 0 0.2 0.2 {}
+T {1:57.6 of a tail footer, as the reference is of the tail} 60 7090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 7040 0 0 {name=M58 w=155u l=0.45u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 7010 0 1 {name=l244 sig_type=std_logic lab=replica_foot}
 C {lab_pin.sym} 440 7040 0 0 {name=l245 sig_type=std_logic lab=AWAKE}

@@ -25,6 +25,7 @@ MC_CARRIER_A   = 3e-12
 TAIL_DRAIN_A   = 12e-12    # near 2 f0
 TAIL_GATE_A    = 5e-12
 TAIL_FLICKER_A = 0.1e-12
+FOOT_DRAIN_A   = 3e-12     # the footer, through the tail current
 OTHER_A        = 50e-12    # a Q core MC and a resistor, which must be left out
 PORT_A         = 2.9e-3
 
@@ -35,7 +36,8 @@ DEVICES = (
     ("n.xdut.xcore.xm0.nsg13_lv_nmos",  "in",                      "qp",         "xdut.xcore.xcore_i_x2"),
     ("n.xdut.xcore.xm28.nsg13_lv_nmos", "xdut.xcore.xcore_i_tail", "xdut.xcore.xcore_i_gp", "xdut.xcore.xcore_i_x1"),
     ("n.xdut.xcore.xm32.nsg13_lv_nmos", "xdut.xcore.xcore_i_tail", "xdut.xcore.xcore_i_gn", "xdut.xcore.xcore_i_x2"),
-    ("n.xdut.xcore.xm16.nsg13_lv_nmos", "0",                       "xdut.vtail", "xdut.xcore.xcore_i_tail"),
+    ("n.xdut.xcore.xm16.nsg13_lv_nmos", "xdut.xcore.xcore_i_foot", "xdut.vtail", "xdut.xcore.xcore_i_tail"),
+    ("n.xdut.xcore.xm17.nsg13_hv_nmos", "0",                       "xdut.awake", "xdut.xcore.xcore_i_foot"),
     ("n.xdut.xcore.xm12.nsg13_lv_nmos", "qp",                      "ip",         "xdut.xcore.xcore_q_x1"),
 )
 
@@ -112,6 +114,8 @@ def second_vectors():
     for name, _, _, _ in DEVICES:
         if "xm16" in name:
             generators = {"flicker": TAIL_FLICKER_A, "idid": TAIL_DRAIN_A, "igig": TAIL_GATE_A}
+        elif "xm17" in name:
+            generators = {"idid": FOOT_DRAIN_A}
         else:
             generators = {"idid": OTHER_A}
         vectors.update(device_vectors(name, generators, 3))
@@ -150,6 +154,8 @@ def write_cases(root=CASES):
     write_text(os.path.join(root, "fail_empty.raw"), "")
     write_text(os.path.join(root, "fail_devices.txt"),
                "\n".join(line for line in listing_text().splitlines() if "xm16" not in line) + "\n")
+    write_text(os.path.join(root, "fail_devices_footer.txt"),
+               "\n".join(line for line in listing_text().splitlines() if "xm17" not in line) + "\n")
 
 
 if __name__ == "__main__":
