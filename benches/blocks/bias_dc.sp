@@ -17,6 +17,7 @@ modquad bias: operating point of bias, cores and follower sinks
 * ---------------------------------------------------------------- supplies, enable and reference
 VDD      VDD       0  {vdd}
 VDDI     VDDI      0  {vdd}
+VDDF     VDDF      0  {vdd}
 VEN      EN_SRC    0  pulse(0 {vdd} 2n 100p 100p 1 2)
 REN      EN_SRC    EN 1k
 IREF     0 IREF_SRC {iref}
@@ -27,7 +28,7 @@ VIREF    IREF_SRC  IREF 0
 XBIAS    VDD 0 0 EN IREF VTAIL VBSW VFOL AWAKE     bias
 XCORE_I  VDDI VDDI VDD VDD VBSW VTAIL 0 AWAKE    core
 XCORE_Q  VDD VDD VDD VDD VBSW VTAIL 0 AWAKE      core
-XFOL_IP  VDD VDD LOIP VFOL AWAKE 0         follower
+XFOL_IP  VDDF VDD LOIP VFOL AWAKE 0        follower
 XFOL_IN  VDD VDD LOIN VFOL AWAKE 0         follower
 XFOL_QP  VDD VDD LOQP VFOL AWAKE 0         follower
 XFOL_QN  VDD VDD LOQN VFOL AWAKE 0         follower
@@ -41,8 +42,8 @@ let tail_vdsat_v = @n.xcore_i.xmt.nsg13_lv_nmos[vdss]
 let tail_margin_v = v(xcore_i.tail) - v(xcore_i.foot) - tail_vdsat_v
 let foot_drop_mv = 1000 * v(xcore_i.foot)
 let tail_ma = 1000 * @n.xcore_i.xmt.nsg13_lv_nmos[ids]
-let sink_ma = 1000 * @n.xfol_ip.xm2.nsg13_lv_nmos[ids]
-let idd_dc_ma = -1000 * (i(vdd) + i(vddi))
+let sink_ma = -1000 * i(vddf)
+let idd_dc_ma = -1000 * (i(vdd) + i(vddi) + i(vddf))
 let vtail_v = v(vtail)
 let vtail_on = v(vtail)
 let vbsw_v = v(vbsw)
@@ -63,7 +64,7 @@ echo "idd_dc_ma = $&idd_dc_ma"
 alter @ven[pulse] = [ 0 $&supply 2n 100p 100p 1 2 ]
 tran 10p 40n
 let tail_current = -i(vddi)
-let supply_current = -(i(vdd) + i(vddi))
+let supply_current = -(i(vdd) + i(vddi) + i(vddf))
 let half_supply = supply / 2
 meas tran standby_current avg supply_current from=1n to=1.9n
 meas tran tail_final find tail_current at=39.9n
