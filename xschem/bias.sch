@@ -59,11 +59,11 @@ T {NAND stack} 400 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 260 0 0 {name=M7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 230 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 260 0 0 {name=l26 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 820 290 0 1 {name=l27 sig_type=std_logic lab=en}
+C {lab_pin.sym} 820 290 0 1 {name=l27 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 820 260 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {internal enable} 740 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 260 0 0 {name=M8 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1160 230 0 1 {name=l29 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1160 230 0 1 {name=l29 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 1120 260 0 0 {name=l30 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1160 290 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 260 0 1 {name=l32 sig_type=std_logic lab=VSS}
@@ -207,7 +207,7 @@ Follower sink line
 --------------------------------------------------------} 40 3010 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 3120 0 0 {name=M28 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 3090 0 1 {name=l115 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 100 3120 0 0 {name=l116 sig_type=std_logic lab=en}
+C {lab_pin.sym} 100 3120 0 0 {name=l116 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 140 3150 0 1 {name=l117 sig_type=std_logic lab=sink_feed}
 C {lab_pin.sym} 140 3120 0 1 {name=l118 sig_type=std_logic lab=VSS}
 T {opens the branch in standby} 60 3170 0 0 0.2 0.2 {}
