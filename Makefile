@@ -14,7 +14,8 @@ CONFIGS          := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH            ?= main
 CORNER           ?= tt
 JOBS             ?= 2
-CROSSINGS        := tank follower bias vbsw_loop main lo tuning stress model
+CROSSINGS        := bias vbsw_loop vtail_loop main startup lo tuning stress model sleep wake \
+                    pd_stop pd_restart wake_start
 GROUPS           ?=
 RUN              ?= build/signoff/modquad
 RUN_NAME         ?= $(RUN)
@@ -113,7 +114,8 @@ layout-png: $(LAYOUT)
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/qvco_core_layout.png -r scripts/layout_png.py
 
 # ---------------------------------------------------------------- tests
-test: netlists | $(PYTHON)
+# The probe test reads the extracted netlists of the drawn blocks.
+test: netlists layout | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- one bench at one corner
