@@ -118,6 +118,13 @@ proc via {cut below above u y} {
     }
     rect $cut [expr {$u-0.10}] [expr {$y-0.10}] [expr {$u+0.10}] [expr {$y+0.10}]
 }
+# A cut array over a w by h overlap, for the footer's current path
+proc via_box {cut below above u y w h} {
+    foreach layer [list $below $above] {
+        rect $layer [expr {$u-$w/2.0}] [expr {$y-$h/2.0}] [expr {$u+$w/2.0}] [expr {$y+$h/2.0}]
+    }
+    rect $cut [expr {$u-$w/2.0+0.05}] [expr {$y-$h/2.0+0.05}] [expr {$u+$w/2.0-0.05}] [expr {$y+$h/2.0-0.05}]
+}
 proc via1 {u y} { via via1 metal1 metal2 $u $y }
 proc via2 {u y} { via via2 metal2 metal3 $u $y }
 proc via3 {u y} { via via3 metal3 metal4 $u $y }
@@ -292,8 +299,8 @@ proc core_half {} {
         }
         hbus metal3 [expr {$u_lo+0.3}] 29.5 $y_gate $bus_w
         via3 29.2 $y_gate
-        hbus metal3 [expr {min([row_u1], $u_lo)}] [expr {max([row_u2], $u_hi)}] [expr {$y+0.8}] $bus_w
-        hbus metal3 [expr {min([row_u1], $u_lo)}] [expr {max([row_u2], $u_hi)}] [expr {$y-0.8}] $bus_w
+        hbus metal3 [expr {min([row_u1], $u_lo)}] [expr {max([row_u2], $u_hi)}] [expr {$y+0.8}] 1.0
+        hbus metal3 [expr {min([row_u1], $u_lo)}] [expr {max([row_u2], $u_hi)}] [expr {$y-0.8}] 1.0
     }
     set y_bottom [lindex $rows end]
     set y_tap_tail [expr {$y_bottom - 3.5}]
@@ -329,10 +336,10 @@ proc core_half {} {
     set k 1
     foreach kind [lrange $pattern 1 end-2] {
         set u [expr {[slot_u $k] + 1.48}]
-        vbus metal4 $u [expr {$y_bottom-0.8}] [expr {[lindex $rows 0]-0.8}] $strap_w
+        vbus metal4 $u [expr {$y_bottom-0.8}] [expr {[lindex $rows 0]-0.8}] 0.9
         foreach y $rows {
-            via3 $u [expr {$y-0.8}]
-            via4 $u [expr {$y-0.8}]
+            via_box via3 metal3 metal4 $u [expr {$y-0.8}] 0.9 0.9
+            via_box via4 metal4 metal5 $u [expr {$y-0.8}] 0.9 0.9
         }
         incr k
     }
@@ -415,15 +422,16 @@ proc footer {} {
             set top [expr {$u < 70.0 ? $y_vss : [foot_y 0] + 1.0}]
             vbus metal4 $u $y_bar $top 1.6
             if {$u < 70.0} { via3 $u $y_vss }
-            via4 $u $y_bar
+            via_box via4 metal4 metal5 $u $y_bar 1.6 2.8
         }
         for {set r 0} {$r < $foot_rows} {incr r} {
             set y [foot_y $r]
             if {$kind eq "F"} { vbus metal4 $u [expr {$y-1.5}] [expr {$y+3.5}] 1.0 }
+            set w [expr {$kind eq "F" ? 1.0 : 1.6}]
             foreach {dy bus} $foot_bus {
                 if {$bus ne $kind} { continue }
-                via3 $u [expr {$y+$dy}]
-                if {$kind eq "F"} { via4 $u [expr {$y+$dy}] }
+                via_box via3 metal3 metal4 $u [expr {$y+$dy}] $w 1.0
+                if {$kind eq "F"} { via_box via4 metal4 metal5 $u [expr {$y+$dy}] $w 1.0 }
             }
             if {$kind eq "S"} { stack $u [expr {$y-6.2}] }
         }
