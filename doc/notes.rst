@@ -686,3 +686,103 @@ when IREF does. The same scratch run reads 5.0 us, and the wake bench 1.5
 to 4.0 us at the four corners and 8.0 us at ff_hot_low. At power-up the
 timer starts empty and no fast path runs, so the VBSW buffer's filter
 takes 40 to 90 us to settle after supply-on (power_up bench).
+
+36. Sleep current of the cores' stacks at ff_hot
+================================================
+
+Note 31 left 3.2 uA of the 3.8 uA sleep current at ff_hot in the two cores'
+MS and tail stacks. A footer under each core's tail, between the tail's
+source and VSS with its gate on AWAKE, now cuts that path. The candidates
+were run in a scratch operating point of one core stack with the bias block
+(PD high, tank nodes at VDD for the off current at ff_hot, RUN at ss_hot
+and 1.14 V for the drop), before the footer copies were added:
+
+================================  =============  ==============  ==========
+Footer                            Off at ff_hot  Drop at ss_hot  Gate (tt)
+================================  =============  ==============  ==========
+none                              1.62 uA        0               0
+sg13_lv_nmos 400/0.13 um          (not run)      10.3 mV         0.28 pF
+sg13_lv_nmos 600/0.13 um          0.437 uA       (about 7 mV)    0.42 pF
+sg13_lv_nmos 600/0.2 um           0.912 uA       (not run)       (not run)
+sg13_hv_nmos 2000/0.45 um         (not run)      19.5 mV         (not run)
+sg13_hv_nmos 4000/0.45 um         (not run)      10.2 mV         (not run)
+sg13_hv_nmos 6000/0.45 um         0.028 uA       6.9 mV          (not run)
+sg13_hv_nmos 7200/0.45 um         (not run)      5.9 mV          11.6 pF
+================================  =============  ==============  ==========
+
+Off currents are per core. With 0.51 uA outside the cores, an LV footer
+sized for the drop leaves about 1.4 uA, so the thick-oxide device was
+taken: 720 fingers of 10/0.45 um a core. A 1:57.6 copy under the reference
+device and a 1:46 copy under the VBSW replica's tail copy keep the tail
+current (5.73 mA at ss_hot with the copies, 5.43 mA without). The AWAKE
+driver became 16/0.13 um PMOS and 8/0.13 um NMOS for about 24 pF of gates.
+The sleep bench then read 0.57 uA with EN low and 0.65 uA with EN high at
+ff_hot (scratch `signoff sim` at 2f5be5e).
+
+37. Footer drawn with too much bus resistance
+=============================================
+
+The first draw of the footer put its metal5 drain sheet over all five rows
+(120 by 60 um), which the kit's deck refused (Slt.c.M5, metal5 wider than
+30 um needs slits). The sheet became one strip a row. A count of the
+current path from the kit's worst-case extraction values (103 mOhm/sq on
+metal2 to metal5, 21 mOhm/sq on TopMetal1, 20 Ohm a via2 to via4 cut, 4 Ohm
+a TopVia1 cut) then gave about 1.5 Ohm: single cuts at each tail row and
+footer bus crossing, the strips joined only through metal4, and 15 VSS
+verticals ending in one cut each on the VSS bar. The path now has a
+TopMetal1 spine over the tail and the rows, a TopMetal1 strip over each
+row, cut arrays at every crossing (four cuts a FOOT crossing, six a VSS
+crossing, 18 at the bar) and 1 um tail buses. The same count gives about
+0.35 Ohm from the tail sources to the footer drains and 0.29 Ohm from the
+footer sources to the VSS bar, 0.64 Ohm in all, which is 3.5 mV at the
+5.49 mA of ss_hot. With the device's 5.7 mV (bias bench) the footer drops
+about 9.2 mV there, against 10 mV. The VSS port now sits on that bar
+(TopMetal1 over metal5), which the assembly must strap along its length;
+the bar's own length to the port's label adds up to 0.26 Ohm otherwise.
+
+38. Oxide stress of MC at the mixed corner sf
+=============================================
+
+The stress bench at sf, 1.26 V, -20 C with bcs passives, code 0 and Vtune
+at VDD, now at the crossings, read an MC Vgs of 1.603 V and 276 excess
+lines with the footer in place (crossings run at 50a77e7's parent state).
+MC's Vgs peaks when its gate, the other tank, is near its crest while its
+source follows its own tank's trough, so it scales with the swing. The
+reference device went from 7.2 to 7.5 um (two fingers, 1:57.6 of the tail),
+which lowers the tail current by 4% and the peak to 1.564 V there and
+1.547 V at fs with the same supply and temperature, with no excess line.
+The model at ff_hot then read pn_tail_code0 -112.17 dBc/Hz against -112
+(-112.4 before), so the current was not lowered further. The stress bench
+now prints the peak Vgs, Vgd and Vds of each device kind of the core, and
+the own rows stress_core_peak and stress_core_peak_stop hold them under
+1.58 V.
+
+39. Internal enable tied to the EN pin
+======================================
+
+The bias block's internal enable (the AND of EN and not PD that opens the
+follower sink branch) was a net named en, beside the port EN. ngspice
+does not tell case apart, so the two were one node, and with PD high and EN
+high the internal inverter's NMOS pulled the EN pin low through the bench's
+1 kOhm. That current came from the EN driver, not from VDD, so the sleep
+rows did not show it. The net is now named enable. A check of every
+xschem netlist found no other net that differs from a port only in case.
+
+40. Layout failures of the drawn periphery
+==========================================
+
+The follower's via2 pads on its gate bars came within 0.16 um of the column
+metal2 (M2.b). The cut now sits on the bar with a metal3 pad only. In the
+midrail, the kit's own gate via of a 0.5/0.13 um device failed M2.b and
+V1.b against its drain and source metal2, so the small devices are drawn
+with viagate 0 and a gate via of the script's own. 0.3 by 0.3 um via pads
+failed minimum area (M2.d, M3.d) and became 0.3 by 0.5 um. The kit's head
+vias on each rppd unit failed M2.d where a head is joined in metal1 only,
+so the units are drawn with vias 0. A gate via came within 0.18 um of the
+tap strip's metal1 (M1.b), and the tap moved down. Divider units at a
+1.0 um pitch failed EXTB.b (EXTBlock spacing 0.31 um) and moved to 1.2 um.
+The follower and bank bias schematics lacked lvs_ignore=open on their wire
+loads, so their LVS netlists would not build. signoff extract refuses a
+layout that does not match its schematic, so the two circuit faults
+re-planted in the drawn bank bias and midrail carry the same slip in the
+schematic, as a slip drawn from a wrong schematic would.
