@@ -637,3 +637,76 @@ project.
      - The mode benches run the quiet parts at a coarse step and only the
        oscillating parts at 2 ps.
      - CI wall time in the README
+
+10. Review of the plan for the cores' sleep footer and the drawn periphery
+==========================================================================
+
+After sleep and wake were built, the plan gained a footer under each
+core's tail and the drawing of the follower, bank bias and midrail, with
+the bias block and the assembled macro after them. One fresh reviewer read
+the specification, the whole plan, the netlists as built, the benches, the
+notes and the drawn core's script, and worked the cases by hand from the
+kit's model cards. The plan was fixed before this step was built. V1 and V4
+are covered in full only by the step that draws the bias block and the
+assembly, which is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With the assembly listed in place of its leaves, signoff's flat
+       extraction leaves no bias or midrail subcircuit for the model's line
+       sources, and the wake and stress probes name nets that no longer
+       exist.
+     - the model bench stops at every corner
+     - modquad keeps listing the leaves, each with its layout once drawn,
+       and the assembly is judged in its own configuration. A test resolves
+       every bench probe and builds the model's line netlists on the
+       netlist that signoff simulates.
+     - tests/test_probes.py on the drawn follower, bank bias, midrail and
+       core; in full once the bias block and the assembly are drawn
+   * - V2
+     - A circuit fault that patches a drawn block's schematic changes only
+       its LVS reference, so every such fault would be reported missed.
+     - faults lost as the periphery is drawn
+     - bank_bias_high_from_vdd and keeper_well_on_drain are re-planted as
+       slips of the layout scripts, rebuilt by extraction. Because signoff
+       extract refuses a layout that does not match its schematic, each
+       patch carries the same slip in the schematic.
+     - the faults of signoff/modquad.toml (stress_oxide, wake_time) and of
+       signoff/bank_bias.toml
+   * - V3
+     - A footer sized at ss_cold drops about 15 mV at ss_hot, the drop lies
+       between the tail's source and the reference device's, and the tail
+       margin read from VSS counts it as margin.
+     - amplitude, LO drive and start-up at ss_hot
+     - The footer is sized at ss_hot, 1.14 V, with its buses counted (9.2 mV
+       there with worst-case wiring, note 37). Scaled footer copies sit
+       under the reference device and the replica's tail copy, and
+       bias_tail_margin reads the tail's drain against its own source.
+     - bias_tail_margin and the lo rows at 4 corners; the footer drop in
+       the bias bench
+   * - V4
+     - The drawn core and the bias block's MIM already exceed the
+       150,000 um2 area aim before followers, straps and footers.
+     - area goal missed
+     - The filters shrink when the bias block is drawn (R up 16 times and C
+       down 4 times, or an accumulation-mode varicap under the MIM). Not
+       built in this step. The footers grew the drawn core from 101,760 to
+       136,530 um2.
+     - qvco_ip.area_um2 goal, when the assembly is drawn
+   * - V5
+     - CI took 37 to 43 minutes against the 30-minute aim, and the plan adds
+       configurations, a layout fault and rebuilds for the re-planted
+       faults. Unmerged periphery fingers would slow every transient.
+     - CI time on two cores past two hours
+     - Transients end once their figure is decided, steps are chosen by
+       convergence runs, and the periphery's fingers are merged per
+       schematic device like the core's.
+     - CI time and CPU time of each clean-clone run, in the README
