@@ -8,7 +8,8 @@
 # that share every terminal are merged back into as many devices as the
 # schematic has in parallel there, each with its share of the fingers and
 # of the junction areas. Shorted dummies, with every terminal on one net,
-# are left out. Wiring capacitors and every other device are kept as they are.
+# are left out. Wiring capacitors and every other device are kept as they are,
+# but for floating metal, which is folded into its neighbours (below).
 
 import argparse
 import io
@@ -18,6 +19,7 @@ from collections import defaultdict
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 AREA_KEYS  = ("ad", "as", "pd", "ps")
+FOLD_MIN_F = 1e-18
 SCALE      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -116,6 +118,74 @@ def schematic_devices(path, top):
     return groups
 
 
+def floating_nets(ports, lines):
+    """Nets that only wiring capacitors and signoff's 1e15 Ohm tie-offs touch.
+
+    Unconnected metal (a resistor head's own pad, a stub) extracts as such
+    a net, and its 1e15 Ohm tie-off makes the matrix ill-conditioned: it
+    slowed a whole-circuit transient five times.
+    """
+    touched = defaultdict(set)
+    for line in lines:
+        tokens = line.split()
+        kind = tokens[0][0].upper()
+        nets = [t for t in tokens[1:] if "=" not in t]
+        if kind == "C":
+            nets = nets[:2]
+        elif kind == "R":
+            nets = nets[:2] if len(nets) >= 3 and nets[2] == "1e15" else nets
+            kind = "T" if len(tokens) >= 4 and tokens[3] == "1e15" else "R"
+        else:
+            nets = nets[:-1]
+        for net in nets:
+            touched[net].add(kind)
+    keep = {port for port in ports} | {"0"}
+    return {net for net, kinds in touched.items() if net not in keep and kinds <= {"C", "T"}}
+
+
+def fold_floating(lines, floating):
+    """The lines with each floating net eliminated, its capacitors folded into
+    capacitors between its neighbours.
+
+    A node that only capacitors touch holds its charge, so removing it leaves
+    C_i * C_j / C_total between each pair of its neighbours i and j, which is
+    exact for the capacitive network. Floating nets that touch each other
+    are folded one after another.
+    """
+    capacitors = defaultdict(float)
+    others = []
+    for line in lines:
+        tokens = line.split()
+        kind = tokens[0][0].upper()
+        if kind == "R" and len(tokens) >= 4 and tokens[3] == "1e15" and tokens[1] in floating:
+            continue
+        if kind == "C" and (tokens[1] in floating or tokens[2] in floating):
+            a, b = sorted((tokens[1], tokens[2]))
+            if a != b:
+                capacitors[(a, b)] += number(tokens[3])
+            continue
+        others.append(line)
+
+    for net in sorted(floating):
+        around = {}
+        for (a, b), value in list(capacitors.items()):
+            if net in (a, b):
+                around[b if a == net else a] = around.get(b if a == net else a, 0.0) + value
+                del capacitors[(a, b)]
+        total = sum(around.values())
+        names = sorted(around)
+        for i, first in enumerate(names):
+            for second in names[i + 1:]:
+                capacitors[(first, second)] += around[first] * around[second] / total
+
+    # A net folded with many neighbours leaves thousands of attofarad pairs,
+    # which only slow the run; under FOLD_MIN_F they sum to 0.16 fF in the midrail.
+    folded = [f"Cf{index} {a} {b} {value:.6g}"
+              for index, ((a, b), value) in enumerate(sorted(capacitors.items()))
+              if value >= FOLD_MIN_F]
+    return others + folded
+
+
 def merge(extracted_path, schematic_path, out):
     circuits = read_subcircuits(extracted_path)
     if len(circuits) != 1:
@@ -139,6 +209,9 @@ def merge(extracted_path, schematic_path, out):
             fingers[key].append((names[-1], values, drain))
         else:
             kept.append(line)
+
+    floating = floating_nets(ports, body)
+    kept = fold_floating(kept, floating)
 
     merged = []
     for key, group in sorted(fingers.items()):
@@ -176,6 +249,7 @@ def merge(extracted_path, schematic_path, out):
     out.write(f"* {top}, extracted by Magic, fingers merged per schematic device by modquad.fingers\n")
     out.write(f"* {sum(len(g) for g in fingers.values())} fingers into {len(merged)} devices, "
               f"{dummies} shorted dummies left out\n")
+    out.write(f"* {len(floating)} floating metal nets folded into their neighbours' capacitors\n")
     out.write(f".subckt {top} {' '.join(ports)}\n")
     for line in merged + kept:
         out.write(line + "\n")

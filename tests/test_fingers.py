@@ -70,6 +70,25 @@ def test_other_elements_are_kept():
     assert lines[-1] == ".ends top"
 
 
+def test_floating_metal_is_folded():
+    _, _, lines = merged("floating.spice")
+    assert not any("net_pad" in line for line in lines)
+    assert any(line.startswith("Cw0 P VSS") for line in lines)
+    assert any(line.startswith("Cw3 net_end VSS") for line in lines)
+    assert any(line.startswith("X10 P net_end VSS rppd") for line in lines)
+    folded = [line.split() for line in lines if line.startswith("Cf")]
+    # 20 aF to P and 90 aF to VSS in series
+    assert len(folded) == 1 and folded[0][1:3] == ["P", "VSS"]
+    assert fingers.number(folded[0][3]) == pytest.approx(20e-18 * 90e-18 / 110e-18)
+    assert "* 1 floating metal nets folded into their neighbours' capacitors" in lines
+
+
+def test_no_floating_metal_keeps_every_capacitor():
+    _, _, lines = merged("extracted.spice")
+    assert "* 0 floating metal nets folded into their neighbours' capacitors" in lines
+    assert not any(line.startswith("Cf") for line in lines)
+
+
 @pytest.mark.parametrize("name", ["width_short.spice", "foreign_gate.spice", "extra_finger.spice",
                                   "three_fingers.spice", "empty.spice", "absent.spice"])
 def test_bad_extraction_fails(name, tmp_path, capsys):
