@@ -341,53 +341,48 @@ seed at every corner, and a start whose Q seed leads.
 10. Area
 ========
 
-The drawn core (qvco_core) measures about 504 by 202 um, 101,760 um2, as
-drawn by layout/qvco_core.tcl (extracted layout). The plot below is made
-from its GDS by scripts/layout_png.py.
+Four blocks are drawn, each by its own Magic script, and the areas below
+are those that `signoff run` prints for each drawn cell (CELL.area_um2,
+extracted layout, in the CI run of section 4). The drawn core grew from
+101,760 to 136,530 um2 with the two sleep footers, which sit under the
+bank's plate resistors below the tails (note 36). The plot below is made
+from the core's GDS by scripts/layout_png.py.
 
 .. image:: qvco_core_layout.png
-
-The blocks that are not drawn are estimated from the device areas of their
-schematic netlists (build/xschem/bias.spice, midrail.spice, bank_bias.spice
-and follower.spice at the commit of the run in section 4), listed in the
-table below. The VTAIL filter stays 100 pF of MIM. An LV NMOS gate would
-take a tenth of the area, but at ff_hot it leaks about 18 pA/um2, and the
-shot noise of 150 nA through the filter would add about 4 dB to the VTAIL
-term of the bias noise (doc/design_review.rst, W4).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - MIM (um2)
-     - MOS gate (um2)
-     - Resistor body (um2)
-     - Largest devices
-   * - bias
-     - 82,330
-     - 2,440
-     - 640
-     - VTAIL filter 67,280 um2 MIM, VBSW filter 10,090 um2 MIM, reference
-       pin capacitor 2,000 um2 LV NMOS gate, wake timer 1,330 um2 MIM
+     - Area (um2)
+     - Source
+   * - qvco_core (both cores, banks, varactors and footers)
+     - 136,530
+     - drawn, layout/qvco_core.tcl
    * - midrail
-     - 1,800
-     - 40
-     - 220
-     - two 900 um2 decoupling MIMs
-   * - bank_bias
-     - 0
-     - 1
-     - 0
-     - six inverter devices
+     - 7,149
+     - drawn, layout/midrail.tcl
    * - follower, each of four
-     - 0
-     - 29
-     - 0
-     - sink 20 um2
+     - 207
+     - drawn, layout/follower.tcl
+   * - bank_bias
+     - 44
+     - drawn, layout/bank_bias.tcl
+   * - bias
+     - about 111,000
+     - estimated, not drawn
 
-With 30% added for spacing and wiring, the blocks that are not drawn would
-take about 110,000 um2, so the IP would take about 215,000 um2 without the
-coils. This is an estimate, not a drawn figure.
+The bias block is estimated from the device areas of its schematic netlist
+(build/xschem/bias.spice at the commit of the run in section 4), with 30%
+added for spacing and wiring. Its MIM is 82,330 um2: the VTAIL filter
+67,280 um2, the VBSW filter 10,090 um2 and the wake timer 1,330 um2, with a
+2,440 um2 LV NMOS gate on the reference pin. The VTAIL filter stays 100 pF
+of MIM. An LV NMOS gate would take a tenth of the area, but at ff_hot it
+leaks about 18 pA/um2, and the shot noise of 150 nA through the filter
+would add about 4 dB to the VTAIL term of the bias noise
+(doc/design_review.rst, W4). The drawn blocks and the estimate come to
+about 256,000 um2 without the coils and before the assembly's own wiring.
+This total is an estimate, not a drawn figure.
 
 11. Device stress
 =================
@@ -446,13 +441,11 @@ falls across the depletion layer under the channel.
   left out of the model's prediction.
 - The tuning curves of the model use the swing correction and theta of
   code 4 at every code and Vtune.
-- The sleep current at ff_hot is over its 1 uA row (section 4). The two
-  cores' MS and tail stacks leak 1.6 uA each with the tanks at VDD through
-  the coils, and only a change of the drawn core can cut that
-  (doc/notes.rst, note 31).
 - The wake time holds for a sleep entered from READY or RUN at least
   100 us after supply-on. A late IREF delays the wake by about its own
   delay (IREF 1 us late at ff_hot: 5.0 us, a scratch copy of the wake
   bench on the extracted core at 5109c38).
-- Only qvco_core is drawn. The bias block, bank bias, midrail, followers and
-  the coils are schematics or models, and their area is an estimate.
+- The bias block is a schematic and the coils are models, so the bias
+  block's area is an estimate and no row yet runs on the assembled macro.
+  The VSS port of the drawn core sits on a bar under the footers, which the
+  assembly must strap along its length (note 37).
