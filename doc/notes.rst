@@ -786,3 +786,20 @@ loads, so their LVS netlists would not build. signoff extract refuses a
 layout that does not match its schematic, so the two circuit faults
 re-planted in the drawn bank bias and midrail carry the same slip in the
 schematic, as a slip drawn from a wrong schematic would.
+
+41. Extracted midrail five times slower to simulate
+===================================================
+
+With the drawn midrail, bank bias and follower in place of their
+schematics, the main bench at tt took 10 min 35 s against 1 min 55 s with
+the same three blocks on their schematics (`signoff sim` at 016a71d). The
+midrail alone made the difference: its extraction holds 106 nets of
+unconnected metal, one by the head of each divider unit, which only wiring
+capacitors touch, and signoff ties each to ground through 1e15 Ohm, so the
+matrix is ill-conditioned. The core has 32 such nets by the plate resistor
+ends. modquad.fingers now folds each floating net into its neighbours, with
+C_i C_j / C_total between every pair of them, which is exact for a node that
+only capacitors touch, and drops folded pairs under 1 aF (0.16 fF in all in
+the midrail). The main bench at tt then took 2 min 15 s with all four
+blocks extracted, and the merged core keeps 96% of the wiring capacitance
+that Magic finds.

@@ -17,7 +17,9 @@ strong without the phase-noise cost of parallel coupling. Each tank has a
 3-bit cap_cmim bank and an AC-coupled MOS varactor, and each tank node drives
 a source follower into one input of a mixer LO port. The cores, banks and
 varactors form the drawn core, qvco_core, which is laid out in Magic and
-simulated from its extracted netlist. A model (modquad/model.py) predicts
+simulated from its extracted netlist, as are the midrail, the bank bias
+and the follower. A thick-oxide footer under each core's tail cuts the
+cores' leakage in sleep. A model (modquad/model.py) predicts
 frequency against code and Vtune, the quadrature error under mismatch and
 the phase noise, as an estimate, from simulations of the same blocks at the
 same corner. A power-down input PD sleeps the whole IP between bursts, and
@@ -32,10 +34,10 @@ is doc/datasheet.rst.
         │  cap_bank, varactor                 cap_bank, varactor  │
         │  core I: MC(IP)←QN  MC(IN)←QP       core Q: MC(QP)←IP  MC(QN)←IN
         │  MS gates AC-coupled, at VBSW       MS gates AC-coupled, at VBSW
-        │  tail I ← VTAIL                     tail Q ← VTAIL      │
+        │  tail I ← VTAIL, footer ← AWAKE     tail Q ← VTAIL, footer ← AWAKE
         └─ follower IP, IN → LO port I        LO port Q ← follower QP, QN ─┘
    bias: IREF (100 uA) → reference loop → filtered VTAIL; replica → filtered, buffered VBSW,
-         switched by EN; PD → sleep, wake timer and fast paths, AWAKE → follower feet
+         switched by EN; PD → sleep, wake timer and fast paths, AWAKE → footers, follower feet
    midrail: VVG (varactor gates, keeper in sleep), VPLATE → bank_bias → P2..P0 (off-plate bias)
 ```
 
@@ -44,14 +46,14 @@ and the levels above them are hand-written SPICE.
 
 | Block | File | Contents |
 |---|---|---|
-| core | xschem/core.sch | MS and MC pairs (four instances each), tail, MS gate coupling capacitors and bias resistors |
+| core | xschem/core.sch | MS and MC pairs (four instances each), tail, thick-oxide sleep footer, MS gate coupling capacitors and bias resistors |
 | cap_bank | xschem/cap_bank.sch | one unit from each node to ground and 3 binary differential bits of unit caps, with plate bias resistors |
 | varactor | xschem/varactor.sch | two NMOS varactors AC-coupled to the tank, gates biased from VVG through 1 MOhm rhigh, source and drain on VTUNE |
-| bias | xschem/bias.sch | reference loop and filtered tail gate line, VBSW replica, filter and buffer, enable and sleep switches, wake timer and fast paths, follower sink line |
-| midrail | xschem/midrail.sch | divider for VVG and VPLATE with its sleep switch, VVG switch and keeper |
-| bank_bias | xschem/bank_bias.sch | plate bias inverters of both banks, high level VPLATE |
-| follower | xschem/follower.sch | NMOS source follower, its mirror sink and a sleep foot |
-| qvco_core | spice/qvco_core.spice, layout/qvco_core.tcl | both cores, banks and varactors, drawn in Magic |
+| bias | xschem/bias.sch | reference loop and filtered tail gate line, footer copies, VBSW replica, filter and buffer, enable and sleep switches, wake timer and fast paths, AWAKE driver, follower sink line |
+| midrail | xschem/midrail.sch, layout/midrail.tcl | divider for VVG and VPLATE with its sleep switch, VVG switch and keeper, drawn with an interleaved divider |
+| bank_bias | xschem/bank_bias.sch, layout/bank_bias.tcl | plate bias inverters of both banks, high level VPLATE, drawn |
+| follower | xschem/follower.sch, layout/follower.tcl | NMOS source follower, its mirror sink and a sleep foot, drawn once for all four |
+| qvco_core | spice/qvco_core.spice, layout/qvco_core.tcl | both cores with their footers, banks and varactors, drawn in Magic |
 | qvco | spice/qvco.spice | top level with bias, midrail, bank bias and four followers |
 | inductor_ct | spice/inductor_ct.spice | centre-tapped tank coil, Q = 12, outside the IP |
 | lo_port | spice/lo_port.spice | one mixer LO port, the load of a follower pair, outside the IP |
@@ -186,8 +188,10 @@ The machine needs ngspice, xschem, Magic, KLayout, the IHP SG13G2 kit under
 PDK_ROOT (default /opt/pdk), Python 3 with its venv module, GNU make, and
 the sign-off command `signoff`, which judges every row of the
 specification. `make layout` draws the core into
-build/layout/qvco_core.gds and writes its LVS netlist, its schematic stand-in and its extracted netlist
-with the fingers merged (modquad.fingers). `make crossings` runs the block and
+build/layout/qvco_core.gds and the midrail, bank bias and follower beside
+it, and writes their LVS netlists, the core's schematic stand-in and every
+extracted netlist with the fingers merged and floating metal folded into
+its neighbours (modquad.fingers). `make crossings` runs the block and
 whole-circuit benches at the crossings of the specified ranges, outside CI
 (doc/crossings.rst), and `make phase-breakdown` splits the phase-error sigma
 by device group. doc/qvco_core_layout.png is written from the GDS by
