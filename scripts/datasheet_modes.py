@@ -86,11 +86,11 @@ def write_tables(run, run_name):
         sleep = read_log(run, "sleep", corner)
         rows.append([corner] + [f"{figure(sleep, 'sleep', corner, name):.3g}" for name in
                                 ("sleep_en_low_ua", "sleep_en_high_ua", "ready_ma")])
-    out += table(f"Supply current in each state, sleep bench, extracted core ({run_name}).",
+    out += table(f"Supply current in each state, sleep bench, extracted blocks ({run_name}).",
                  ["Corner", "SLEEP, EN low (uA)", "SLEEP, EN high (uA)", "READY (mA)"], rows)
 
     rows = [[corner] + wake_row(read_log(run, "wake", corner), corner) for corner in CORNERS]
-    out += table(f"Time from PD low to each node inside its band, wake bench, extracted core "
+    out += table(f"Time from PD low to each node inside its band, wake bench, extracted blocks "
                  f"({run_name}).",
                  ["Corner", "Fast paths on (us)"] + [f"{label} (us)" for label, _ in WAKE_NODES]
                  + ["Wake time (us)", "Last node"], rows)
@@ -105,7 +105,7 @@ def write_tables(run, run_name):
                 logs[bench] = read_log(run, bench, folder)
             cells.append(f"{figure(logs[bench], bench, folder, name):.{digits}f}")
         rows.append([label] + cells)
-    out += table(f"Mode changes, pd_stop, pd_restart and wake_start benches, extracted core "
+    out += table(f"Mode changes, pd_stop, pd_restart and wake_start benches, extracted blocks "
                  f"({run_name}).",
                  ["Corner"] + [title for _, _, title, _ in MODE_FIGURES], rows)
 

@@ -199,7 +199,7 @@ def plot_tuning(run, config, run_name, out):
                   color=colour, markersize=5, markerfacecolor="none")
     axes.set_xlabel("Vtune (V)")
     axes.set_ylabel("Frequency (GHz)")
-    axes.set_title(f"Tuning at {TYPICAL}: model (lines), extracted core (circles)\n"
+    axes.set_title(f"Tuning at {TYPICAL}: model (lines), extracted blocks (circles)\n"
                    f"run {run_name}", fontsize=10)
     axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.0, 0.5))
     save(figure, out)
@@ -290,7 +290,7 @@ def plot_phase_error(run, config, run_name, out):
 
     figure, axes = new_figure()
     axes.hist(errors, bins="auto", density=True, color="0.75", edgecolor="0.3",
-              label=f"extracted core, {errors.size} samples")
+              label=f"extracted blocks, {errors.size} samples")
     span = 4 * max(model_sigma, sigma)
     grid = np.linspace(mean - span, mean + span, 400)
     normal = np.exp(-0.5 * ((grid - mean) / model_sigma) ** 2) / (model_sigma * math.sqrt(2 * math.pi))
@@ -300,7 +300,7 @@ def plot_phase_error(run, config, run_name, out):
               transform=axes.transAxes, va="top", fontsize=9)
     axes.set_xlabel("Phase error (deg)")
     axes.set_ylabel("Density (1/deg)")
-    axes.set_title(f"Quadrature phase error at {TYPICAL}, mismatch: extracted core and model\n"
+    axes.set_title(f"Quadrature phase error at {TYPICAL}, mismatch: extracted blocks and model\n"
                    f"run {run_name}", fontsize=10)
     axes.legend(fontsize=8, loc="upper right")
     save(figure, out)
@@ -343,7 +343,7 @@ def plot_startup(run, config, run_name, out):
     axes.set_xlim(max(record.time[0] * 1e9, edge_ns - 0.5), stop_ns)
     axes.set_xlabel("Time (ns)")
     axes.set_ylabel("Differential voltage (V)")
-    axes.set_title(f"Start-up at {TYPICAL} ({os.path.basename(folder)}): extracted core\n"
+    axes.set_title(f"Start-up at {TYPICAL} ({os.path.basename(folder)}): extracted blocks\n"
                    f"run {run_name}", fontsize=10)
     axes.legend(fontsize=7, loc="lower right", framealpha=1.0)
     save(figure, out)

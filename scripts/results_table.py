@@ -11,9 +11,10 @@ from collections import defaultdict
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
-# Block benches hold leaf schematics. Every other bench simulates the drawn
-# core from its extracted netlist with the bias, bank bias, midrail and
-# followers on their schematics, which values.csv labels schematic as a whole.
+# Block benches hold the core and bias schematics, with the drawn follower
+# extracted. Every other bench simulates the drawn core, midrail, bank bias
+# and followers from their extracted netlists with the bias block on its
+# schematic, which values.csv labels schematic as a whole.
 SCHEMATIC_BENCHES = {"bias", "vbsw_loop", "vtail_loop", "power_up", "tank", "follower"}
 MODEL_BENCHES     = {"model"}
 
@@ -43,7 +44,7 @@ def source(bench):
         return "model"
     if bench in SCHEMATIC_BENCHES:
         return "schematic"
-    return "extracted core"
+    return "extracted blocks"
 
 
 def limit_text(row):

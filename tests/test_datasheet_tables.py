@@ -57,7 +57,7 @@ def test_every_row_with_range_and_source(table):
     assert len(rows) == 1 + len(tables.load_rows(os.path.join(ROOT, "signoff", "modquad.toml")))
     assert rows["Parameter"] == ["Parameter", "Min", "Typ", "Max", "Limit", "Unit", "Source", "Run"]
     assert rows["Start-up time to 90% amplitude"][1:] == [
-        "4.4", "4.9", "6.8", "≤ 30", "ns", "extracted core", "CI at abc1234"]
+        "4.4", "4.9", "6.8", "≤ 30", "ns", "extracted blocks", "CI at abc1234"]
     assert rows["Tail saturation margin"][1:4] == ["0.12", "0.18", "0.18"]
     assert rows["Tail saturation margin"][6] == "schematic"
     assert rows["Phase noise at 1 MHz offset"][1:4] == ["-108", "", "-108"]
