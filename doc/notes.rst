@@ -715,7 +715,8 @@ sized for the drop leaves about 1.4 uA, so the thick-oxide device was
 taken: 720 fingers of 10/0.45 um a core. A 1:57.6 copy under the reference
 device and a 1:46 copy under the VBSW replica's tail copy keep the tail
 current (5.73 mA at ss_hot with the copies, 5.43 mA without). The AWAKE
-driver became 16/0.13 um PMOS and 8/0.13 um NMOS for about 24 pF of gates.
+driver became 16/0.13 um PMOS and 8/0.13 um NMOS for about 24 pF of gates,
+and then a 32/0.13 um NMOS (note 38).
 The sleep bench then read 0.57 uA with EN low and 0.65 uA with EN high at
 ff_hot (scratch `signoff sim` at 2f5be5e).
 
@@ -756,6 +757,15 @@ The model at ff_hot then read pn_tail_code0 -112.17 dBc/Hz against -112
 now prints the peak Vgs, Vgd and Vds of each device kind of the core, and
 the own rows stress_core_peak and stress_core_peak_stop hold them under
 1.58 V.
+
+The same bench with PD rising in RUN then read 1.622 V and 1152 excess
+lines at sf_cold_high (1.597 V at fs_cold_high). AWAKE fell 4.6 to 6.7 ns
+after PD, while VBSW was already low, and in that time the tails went on
+driving MS gates that no longer limited the swing, so the tanks grew by
+about 4%. A 32/0.13 um NMOS in place of 8/0.13 um in the AWAKE driver
+brings the fall to 1.0 to 1.7 ns after PD (2.1 to 2.6 ns to 10%), and the
+peak at sf_cold_high to 1.574 V with no excess line (crossings run at the
+state of this note).
 
 39. Internal enable tied to the EN pin
 ======================================

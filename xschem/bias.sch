@@ -73,13 +73,13 @@ C {lab_pin.sym} 140 490 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 520 0 0 {name=l34 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 140 550 0 1 {name=l35 sig_type=std_logic lab=AWAKE}
 C {lab_pin.sym} 140 520 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {35 pF of footer gates, 15 ns} 60 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=M10 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {24 pF of footer gates, 4 ns} 60 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=M10 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 490 0 1 {name=l37 sig_type=std_logic lab=AWAKE}
 C {lab_pin.sym} 440 520 0 0 {name=l38 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 480 550 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 520 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {AWAKE driver, footers and follower feet} 400 570 0 0 0.2 0.2 {}
+T {AWAKE driver, cuts the tails within 2 ns of PD} 400 570 0 0 0.2 0.2 {}
 T {--------------------------------------------------------
 Wake timer, fast paths on until IREF has drawn the timer down
 --------------------------------------------------------} 40 930 0 0 0.25 0.25 {}
