@@ -12,7 +12,44 @@ modquad modes: start-up from READY after a wake
 
 .control
 save v(ip) v(in) v(qp) v(qn)
-tran 2p 40n
+
+* ---------------------------------------------------------------- run until settled
+* The run pauses every nanosecond from tfirst and ends once the peak swing of
+* each tank has moved by less than settle_tol in each of the last two
+* nanoseconds, or at tlast. tfirst lies past the start-up overshoot at the
+* slowest corner, because the flat top of the overshoot would pass the test.
+let tfirst     = 12n
+let tlast      = 40n
+let settle_tol = 3e-3
+stop when time > $&tfirst
+tran 2p $&tlast
+
+let running = 1
+while running
+  let now = time[length(time) - 1]
+  let swing_i = abs(v(ip) - v(in))
+  let swing_q = abs(v(qp) - v(qn))
+  let recent = time gt (now - 1n)
+  let older = (time gt (now - 2n)) and (time le (now - 1n))
+  let oldest = (time gt (now - 3n)) and (time le (now - 2n))
+  let i1 = vecmax(swing_i * oldest)
+  let i2 = vecmax(swing_i * older)
+  let i3 = vecmax(swing_i * recent)
+  let q1 = vecmax(swing_q * oldest)
+  let q2 = vecmax(swing_q * older)
+  let q3 = vecmax(swing_q * recent)
+  let settled_i = (abs(i3 - i2) lt settle_tol * i3) and (abs(i2 - i1) lt settle_tol * i3)
+  let settled_q = (abs(q3 - q2) lt settle_tol * q3) and (abs(q2 - q1) lt settle_tol * q3)
+  let oscillating = (i3 gt 10m) and (q3 gt 10m)
+  let running = (now lt tlast - 1p) and not (settled_i and settled_q and oscillating)
+  if running
+    delete all
+    let tnext = now + 1n
+    stop when time > $&tnext
+    resume
+  end
+end
+
 echo $&ten > enable.txt
 
 set wr_singlescale
