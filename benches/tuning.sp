@@ -19,7 +19,7 @@ set wr_vecnames
 foreach end 0 1
   alterparam vtune_frac = $end
   reset
-  tran 2p 12n 8n
+  tran 2p 8n 5n
   wrdata tune_v{$end}.txt v(ip) v(in) v(qp) v(qn)
   destroy all
 end

@@ -75,7 +75,7 @@ def test_deck_sets_its_code_for_both_starts(code):
     assert any(row.startswith("XDUT ") for row in rows)
     control = rows[rows.index(".control"):rows.index(".endc")]
     assert control[3:] == ["foreach end 0 1", "alterparam vtune_frac = $end", "reset",
-                           "tran 2p 12n 8n",
+                           "tran 2p 8n 5n",
                            "wrdata tune_v{$end}.txt v(ip) v(in) v(qp) v(qn)",
                            "destroy all", "end"]
 
