@@ -6,45 +6,14 @@ modquad steady: tanks and LO outputs in steady oscillation
 .param code=4 vtune_frac=0.5 dvi=1e-3 dvq=1e-3 ten=0.2n en0=0 qlead=0 cseed=0.55p
 .include fixture.spice
 
+* The run ends at a fixed 24 ns, because the quadrature error of a mismatch
+* sample settles with the amplitude, which undershoots until about 20 ns
+* after enable. A settling test on the tank swing stops too early
+* (doc/notes.rst, note 36).
+
 .save v(ip) v(in) v(qp) v(qn) v(loip) v(loin) v(loqp) v(loqn)
 .control
-* ---------------------------------------------------------------- run until settled
-* The run pauses every nanosecond from tfirst and ends once the peak swing of
-* each tank has moved by less than settle_tol in each of the last two
-* nanoseconds, or at tlast. tfirst lies past the start-up overshoot at the
-* slowest corner, because the flat top of the overshoot would pass the test.
-let tfirst     = 12n
-let tlast      = 30n
-let settle_tol = 3e-3
-stop when time > $&tfirst
-tran 2p $&tlast
-
-let running = 1
-while running
-  let now = time[length(time) - 1]
-  let swing_i = abs(v(ip) - v(in))
-  let swing_q = abs(v(qp) - v(qn))
-  let recent = time gt (now - 1n)
-  let older = (time gt (now - 2n)) and (time le (now - 1n))
-  let oldest = (time gt (now - 3n)) and (time le (now - 2n))
-  let i1 = vecmax(swing_i * oldest)
-  let i2 = vecmax(swing_i * older)
-  let i3 = vecmax(swing_i * recent)
-  let q1 = vecmax(swing_q * oldest)
-  let q2 = vecmax(swing_q * older)
-  let q3 = vecmax(swing_q * recent)
-  let settled_i = (abs(i3 - i2) lt settle_tol * i3) and (abs(i2 - i1) lt settle_tol * i3)
-  let settled_q = (abs(q3 - q2) lt settle_tol * q3) and (abs(q2 - q1) lt settle_tol * q3)
-  let oscillating = (i3 gt 10m) and (q3 gt 10m)
-  let running = (now lt tlast - 1p) and not (settled_i and settled_q and oscillating)
-  if running
-    delete all
-    let tnext = now + 1n
-    stop when time > $&tnext
-    resume
-  end
-end
-
+tran 2p 24n 20n
 set wr_singlescale
 set wr_vecnames
 wrdata tanks.txt v(ip) v(in) v(qp) v(qn)
