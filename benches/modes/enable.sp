@@ -25,6 +25,7 @@ stop when time > $&tfirst
 tran 2p $&tlast
 
 let running = 1
+let previous = 0
 while running
   let now = time[length(time) - 1]
   let swing_i = abs(v(ip) - v(in))
@@ -41,7 +42,10 @@ while running
   let settled_i = (abs(i3 - i2) lt settle_tol * i3) and (abs(i2 - i1) lt settle_tol * i3)
   let settled_q = (abs(q3 - q2) lt settle_tol * q3) and (abs(q2 - q1) lt settle_tol * q3)
   let oscillating = (i3 gt 10m) and (q3 gt 10m)
-  let running = (now lt tlast - 1p) and not (settled_i and settled_q and oscillating)
+* a run that no longer advances, as after a failed step, ends the loop
+  let running = (now gt previous) and (now lt tlast - 1p)
+  let running = running and not (settled_i and settled_q and oscillating)
+  let previous = now
   if running
     delete all
     let tnext = now + 1n
