@@ -9,7 +9,7 @@ modquad steady: tanks and LO outputs in steady oscillation
 * The run ends at a fixed 24 ns, because the quadrature error of a mismatch
 * sample settles with the amplitude, which undershoots until about 20 ns
 * after enable. A settling test on the tank swing stops too early
-* (doc/notes.rst, note 36).
+* (doc/notes.rst, note 42).
 
 .save v(ip) v(in) v(qp) v(qn) v(loip) v(loin) v(loqp) v(loqn)
 .control

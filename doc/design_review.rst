@@ -85,8 +85,8 @@ part is not built yet says so, and that part is listed in signoff/pending.
      - The tuning deck was the longest run of CI.
      - breaks the CI time aim
      - Short starts from a large seed.
-     - CI wall time in the README; the starts were lengthened to 12 ns by
-       case 2 of the second review
+     - CI wall time in the README; the starts run 8 ns and settle within
+       3 ns at tt (doc/notes.rst, note 42)
 
 2. Second review of the plan
 ============================
@@ -115,7 +115,7 @@ without simulation. The table gives the outcome of each.
      - could pass a band edge that is missed when settled
      - modquad.iq refuses a record whose amplitude (3%) or frequency (0.3%)
        differs between the halves of its fit window; the tuning starts run
-       12 ns from a 100 mV seed with the bias already on.
+       8 ns from a 100 mV seed with the bias already on.
      - tuning rows; tests/test_iq.py (unsettled record)
    * - 3
      - A wrong sequence at the ends of the bank passes every row.

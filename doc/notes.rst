@@ -813,3 +813,129 @@ only capacitors touch, and drops folded pairs under 1 aF (0.16 fF in all in
 the midrail). The main bench at tt then took 2 min 15 s with all four
 blocks extracted, and the merged core keeps 96% of the wiring capacitance
 that Magic finds.
+
+42. CI run too long for a two-core machine
+==========================================
+
+A clean-clone CI run took 37 to 43 minutes on eight cores and about 575
+CPU-minutes, which would be over two hours on a machine with two cores.
+Most of it went into 2 ps transients of the whole circuit that ran on long
+after their figure was decided. The start-up runs lasted 40 ns, although
+the envelopes settle in about 14 ns at tt, and the steady-state runs 30 ns
+for a fit window of 2 ns.
+
+The step was checked first. The start-up deck at e5ae613 (tt, code 4,
++1 mV seeds, LO outputs saved) was run outside sign-off with a maximum
+step of 1, 2 and 4 ps. The figures read from the records cut at 20 ns are
+listed below, with the CPU time of each run per simulated nanosecond.
+
+=======================  ==========  ==========  ==========
+Figure at 20 ns          1 ps        2 ps        4 ps
+=======================  ==========  ==========  ==========
+Frequency (GHz)          5.29178     5.28665     5.28214
+Tank lag (deg)           89.981      89.968      89.961
+LO phase error (deg)     -0.0141     -0.0268     -0.0347
+LO drive, I (V)          0.99806     0.99752     0.99732
+Imbalance (dB)           -0.0162     -0.0169     -0.0178
+Settling time (ns)       5.005       5.017       5.033
+CPU per ns (s)           3.1         2.9         3.2
+=======================  ==========  ==========  ==========
+
+A 4 ps step saves nothing, because the truncation-error control of
+ngspice keeps the mean step near 2.1 ps, and a run left to choose its own
+step (maximum 50 ps) never started, since the integration damped the
+tanks. The step stays at 2 ps. The differences between 2 ps and 1 ps are
+taken as the tolerance for any figure that moves with the end of a run:
+0.1% of frequency, 0.013 degree of lag and of LO phase error, 0.05% of LO
+drive and 0.001 dB of imbalance.
+
+The start-up deck (54c0848), the main deck (0c6528e) and the continued
+start-up of the wake_start bench (1427933) now pause every nanosecond from
+12 ns and end once the peak swing of each tank has moved by less than 0.3%
+in each of the last two nanoseconds, at 40 ns or 30 ns at the latest. The
+first check lies past the start-up overshoot of the slowest corner (ss_hot,
+6.9 ns to 90%), whose flat top would pass the test. At tt every run ends at
+14 ns. In the start-up record the final amplitude is then 0.13% below its
+40 ns value, which moves the 90% crossing by less than the cycle alignment
+of the envelope. The settling time moves by up to 15 ps with the end of
+the record alone, because the envelope cycles are aligned to it, so that
+alignment and not the step is the tolerance of that figure. The loops
+also end when a paused run no longer advances, as after a failed step, so
+that such a run fails at once and not at the time-out (61e9aec). One
+start-up run at tt repeated its figures with that change.
+
+The same test on steady.sp (0c6528e) failed the tolerance. The quadrature
+error of a mismatch sample settles with the amplitude, which undershoots by
+about 0.2% until 18 to 20 ns. Sample 21 of the phase run at tt read 0.644
+degree at 14 ns, 0.681 at 16 ns, 0.709 at 20 ns, 0.711 at 22 ns and 0.712
+at 24 and 30 ns (one 30 ns run cut at each time), and the LO drive at code 7
+came out 0.13% low. steady.sp now ends at a fixed 24 ns with its record from
+20 ns, for both the phase and the LO benches (0b2c353).
+
+The tuning starts begin from a 100 mV seed with the bias on. A 12 ns start
+at tt, code 7 and Vtune at 0 V had a flat envelope from 3 ns, and read
+4.868635, 4.868567 and 4.868503 GHz with its record cut at 7, 8 and 12 ns.
+The starts now end at 8 ns with the record from 5 ns (6004328). The same
+cut of the model's free-running transients (16bd39c, model bench at tt and
+code 4, 416 s with one deck at a time) read -113.46 dBc/Hz, -114.86 dBc/Hz
+for pn_tail, -0.0015% frequency agreement and a phase sensitivity ratio of
+1.0355, against -113.5, -114.9, +0.0018% and 1.041 before. The transistor
+step response moved by 0.027 degree of its 5.1 degrees, more than the lag
+tolerance, so the cut was taken back (145d3c0).
+
+Each changed bench was run at tt with `signoff sim signoff/modquad.toml
+BENCH --corner tt -j 1`, with the tuning and model benches set to one deck
+at a time for the timing. The user CPU time before (e5ae613) and after is
+given below. A time marked "est." is one measured run at e5ae613 times the
+number of runs, or for wake_start the enable runs' folder times scaled to
+40 ns. The lo run used lo.sp of 8480c20, which simulates exactly what
+steady.sp does at 0b2c353.
+
+=============  ==========  ===========  ==========  ===========
+Bench          Runs at tt  Before (s)   After (s)   Commit
+=============  ==========  ===========  ==========  ===========
+startup        12          1572 est.    513         54c0848
+main           1           116          61          0c6528e
+phase          30          3150 est.    2478        0b2c353
+lo             2           210          167         8480c20
+wake_start     2           250 est.     102         1427933
+tuning         8 decks     561          378         6004328
+=============  ==========  ===========  ==========  ===========
+
+The figures at tt before and after are listed below. The figures before
+are those of the README's CI run at 25f3941, whose circuits and benches
+equal e5ae613, except main, lo and tuning, which were rerun at e5ae613.
+Every row stays met, and every change lies within the tolerance above.
+
+==================================  ===============  ===============
+Figure at tt                        Before           After
+==================================  ===============  ===============
+startup.settle_ns, worst            5.021            5.006
+startup.lag_deg, 12 runs            89.97            89.963 to 89.971
+startup.seed_mv, worst              0.8403           0.8403
+main.freq_ghz                       5.2874           5.2859
+main.lag_deg                        89.969           89.963
+phase.error_deg, mean               -0.00609         -0.00615
+phase.error_deg, sigma              0.3268           0.3272
+phase.lag_deg, worst                90.71            90.712
+phase.imbalance_db, sigma           0.03069          0.03073
+lo.drive_i_vpk, code 7              0.9653           0.96517
+lo.drive_q_vpk, code 7              0.9674           0.96728
+lo.lag_deg, code 0 and 7            89.95, 89.967    89.95, 89.964
+wake_start.settle_ns, +1 and -1 mV  5.021, 4.996     5.007, 4.994
+wake_start.lag_deg                  89.97            89.968, 89.971
+tuning.f_full_ghz                   4.8685           4.8686
+tuning.f_min_ghz                    5.7987           5.7991
+tuning.overlap_mhz                  120.29           120.3
+tuning.lag_min_deg, lag_max_deg     89.911, 89.984   89.91, 89.983
+==================================  ===============  ===============
+
+Scaled by the runs of each bench in CI (four corners, 30 samples at tt,
+and the negative seeds of wake_start at tt), these benches come to 227
+CPU-minutes before and 120 after on this machine. Scaled by the same
+ratios, the CI figures of about 190, 112, 47, 12 and 100 to 170 minutes for
+startup, phase, lo, main and tuning become about 62, 88, 37, 6 and 67 to
+115 minutes, and the whole CI run comes to about 350 CPU-minutes. That is
+short of the 290 aimed at. The model bench, the run into PD of pd_stop and
+pd_restart (PD at 20 ns) and the 24 ns of each phase sample are the
+largest parts left.
