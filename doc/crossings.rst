@@ -160,3 +160,63 @@ model --corner ss_hot_bcs --at code=0`` at commit 18d3f20). It gave
 pn_tail -112.53 dBc/Hz against -112.41 before, with the VTAIL term at
 -125.8 dBc/Hz, and -110.4 dBc/Hz of phase noise. The other crossings of the
 model were not rerun.
+
+6 Sleep footer and mixed-process corners
+========================================
+
+The footer and the drawn periphery were run at the crossings with
+``signoff sim crossings/modquad.toml BENCH --corner LIST -j 2``, the core,
+midrail, bank bias and followers extracted and the bias block on its
+schematic. The sleep and pd_stop benches ran at ff_hot_low between commits
+e1e943b and 315000e, whose only change, the AWAKE driver's NMOS, does not
+act in sleep. The table below gives their figures.
+
+============== ============ ============ ============= ==============
+Crossing       Sleep (uA)   Ready (mA)   PD stop (ns)  After stop (uA)
+============== ============ ============ ============= ==============
+ff_hot_low     0.536        0.571        8.63          0.536
+============== ============ ============ ============= ==============
+
+The sleep current at ff_hot_low was 3.69 uA before the footer (section 5)
+and now meets its row.
+
+The mixed-process corners sf (slow NMOS, fast PMOS) and fs at both ends of
+supply and temperature carry the core's oxide margin. The stress bench ran
+at the eight corners of section 1 at e1e943b, each at codes 0 and 7 and both
+ends of Vtune. The PD rise in RUN (tpd 3 ns, code 0, Vtune at VDD) was run
+again at 315000e at sf_cold_high and fs_cold_high, after the AWAKE driver's
+NMOS was widened (doc/notes.rst, note 38). The table below gives the largest
+core device voltage and the excess count of each.
+
+============== ============== ======== ================= ========
+Corner         Steady peak    Excess   PD rise peak (V)  Excess
+               (V)            lines                      lines
+============== ============== ======== ================= ========
+sf_cold_high   1.563          0        1.574 (1.622)     0 (1152)
+sf_cold_low    1.480          0        (1.515)           (0)
+sf_hot_high    1.334          0        (1.418)           (0)
+sf_hot_low     1.263          0        (1.322)           (0)
+fs_cold_high   1.545          0        1.562 (1.597)     0 (0)
+fs_cold_low    1.464          0        (1.496)           (0)
+fs_hot_high    1.313          0        (1.388)           (0)
+fs_hot_low     1.238          0        (1.295)           (0)
+============== ============== ======== ================= ========
+
+Figures in parentheses come from the first run, with the narrow AWAKE
+driver. The worst steady peak, 1.563 V at sf_cold_high, is MC's Vgs at
+code 0 with Vtune at VDD, inside the own row's 1.58 V. The six PD rise
+cases not rerun were at most 1.515 V with the narrow driver, which only
+raised the peak, so they are not expected to exceed it now.
+
+The main and lo benches ran at four of these corners after 315000e. Every
+row is met, as the table below shows.
+
+============== ============= =============== =============== ===========
+Corner         main (GHz)    LO drive code 0 LO drive code 7 Worst lag
+                             (V, I / Q)      (V, I / Q)      (deg)
+============== ============= =============== =============== ===========
+sf_cold_high   5.452         1.069 / 1.071   1.051 / 1.054   89.95
+sf_hot_low     5.218         0.890 / 0.891   0.730 / 0.731   89.95
+fs_cold_high   5.404         1.045 / 1.047   1.054 / 1.056   89.95
+fs_hot_low     5.167         0.874 / 0.875   0.747 / 0.748   89.95
+============== ============= =============== =============== ===========
