@@ -105,6 +105,9 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@grep -q '^$*: wrote' build/layout/$*/magic.log || { echo "layout: Magic did not write $@"; exit 1; }
 	$(if $(filter $*,$(RESISTOR_BLOCKS)),klayout -b -rd gds=$@ -r layout/extblock.py)
 
+# The configurations of the drawn blocks read the GDS and the LVS netlist too.
+.SECONDARY: $(BLOCKS:%=build/layout/%.gds) $(BLOCKS:%=build/lvs/%.spice)
+
 build/merged/%.spice: build/layout/%.gds build/lvs/%.spice signoff/%.toml | $(PYTHON)
 	@mkdir -p $(@D)
 	signoff extract signoff/$*.toml $*

@@ -939,3 +939,21 @@ startup, phase, lo, main and tuning become about 62, 88, 37, 6 and 67 to
 short of the 290 aimed at. The model bench, the run into PD of pd_stop and
 pd_restart (PD at 20 ns) and the 24 ns of each phase sample are the
 largest parts left.
+
+43. Bias noise at ff_hot, code 0, over its row again
+====================================================
+
+The clean-clone CI run at 0e89726 read pn_tail_code0 -111.96 dBc/Hz at
+ff_hot and code 0, against at most -112 (-112.4 at 46060a7). Against that
+earlier run every bias-line term rose by about 0.5 dB: VBSW -118.0 to
+-117.4, the varactor gates -120.9 to -120.4, the MS gates -119.9 to
+-119.4, VVG -133.1 to -132.0 and the core's own term -116.9 to -116.7
+dBc/Hz, with VTAIL about the same at -125.2. The line noise did not change
+much, so the pushing rose. Two changes of this step act on it: the tail
+current is 4% lower for the MC oxide margin (note 38), and the follower is
+now extracted, with less wiring on the tank nodes than its estimate, which
+moved code 4 from 5.283 to 5.314 GHz at tt. Which of the two carries the
+rise was not run apart. The VBSW line's noise at 1 MHz (4.4 nV/rtHz) is
+mostly a white floor of 3.4 nV/rtHz that the 15 pF VBSW filter does not
+reach, so a larger filter capacitor would not lower it. No change has been
+made yet, and the row stands in signoff/pending.
