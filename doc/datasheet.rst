@@ -315,7 +315,7 @@ amplitude ratio g and a phase error phi between I and Q, the image
 rejection ratio is (1 + 2 g cos(phi) + g^2) / (1 - 2 g cos(phi) + g^2)
 (B. Razavi, RF Microelectronics, second edition, section on image-reject
 receivers). The table below evaluates it for the 30-sample sigmas of the
-extracted core at tt (CI at 46060a7), taken together at one, two and three
+extracted blocks at tt (CI at 8579765), taken together at one, two and three
 sigma.
 
 .. list-table::
@@ -326,17 +326,17 @@ sigma.
      - Amplitude imbalance (dB)
      - Image rejection (dB)
    * - one sigma
-     - 0.33
-     - 0.031
-     - 49.5
+     - 0.38
+     - 0.030
+     - 48.5
    * - two sigma
-     - 0.65
+     - 0.76
      - 0.061
-     - 43.5
+     - 42.5
    * - three sigma
-     - 0.98
-     - 0.092
-     - 39.9
+     - 1.15
+     - 0.091
+     - 38.9
 
 9. Start-up
 ===========
@@ -398,39 +398,57 @@ This total is an estimate, not a drawn figure.
 
 The kit states a safe-operating limit of 1.6 V for every terminal pair of
 its sg13_lv devices. The stress bench runs steady oscillation with the
-PSP model's check on, at codes 0 and 7 and both ends of Vtune, and counts
-the excesses (extracted core, CI at 46060a7). No Vgs, Vgd or Vds excess is
-reported at any corner, which is the own row stress_oxide.
-
-The junction and body terms below do exceed 1.6 V. Every one sits on a
-device with a terminal on a tank node, whose mean is VDD because the coil
-centre taps go to VDD, so its crest lies about 0.9 V above VDD whatever the
-device's own bias.
+PSP model's check on, at codes 0 and 7 and both ends of Vtune, and once
+more while PD rises in RUN and the footers open under the ringing tanks
+(code 0, Vtune at VDD, 6 ns from the PD edge). It counts the excesses and
+prints the largest |Vgs|, |Vgd| and |Vds| of the core's MC, MS, tail and
+footer devices (extracted blocks, CI at 8579765). No Vgs, Vgd or Vds excess
+is reported at any corner. The table below gives the largest core device
+voltage of each corner, which is MC's Vgs at code 0 with Vtune at VDD, or
+VDD itself on a footer's gate where that is larger. The own rows
+stress_core_peak and stress_core_peak_stop hold it under 1.58 V, and the
+mixed-process crossings reach 1.563 V steady and 1.574 V as PD rises
+(doc/crossings.rst, section 6).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Steady (V)
+     - PD rising in RUN (V)
      - Worst Vgb (V)
      - Worst Vdb (V)
    * - tt
+     - 1.47
+     - 1.48
      - 2.15
-     - 2.15
+     - 2.14
    * - ss_cold
-     - 2.11
-     - 2.11
+     - 1.49
+     - 1.50
+     - 2.10
+     - 2.09
    * - ss_hot
-     - 1.95
-     - 1.95
+     - 1.28
+     - 1.29
+     - 1.94
+     - 1.93
    * - ff_hot
-     - 2.10
-     - 2.10
+     - 1.29
+     - 1.32
+     - 2.11
+     - 2.11
 
-These terms are accepted. Vdb is the reverse bias of the MC drain junction
-to the substrate and puts no field across the gate oxide. Vgb of MC, MS and
-the followers exceeds 1.6 V only while their channels are inverted, so the
-oxide then carries Vgs and Vgd, which stay within 1.6 V, and the remainder
-falls across the depletion layer under the channel.
+The junction and body terms in the last two columns do exceed 1.6 V. Every
+one sits on a device with a terminal on a tank node, whose mean is VDD
+because the coil centre taps go to VDD, so its crest lies about 0.9 V above
+VDD whatever the device's own bias. These terms are accepted. Vdb is the
+reverse bias of the MC drain junction to the substrate and puts no field
+across the gate oxide. Vgb of MC, MS and the followers exceeds 1.6 V only
+while their channels are inverted, so the oxide then carries Vgs and Vgd,
+which stay within 1.6 V, and the remainder falls across the depletion
+layer under the channel. The footers are thick-oxide devices; their drain
+reaches 0.33 V at most when they open, and their gate sees VDD.
 
 12. Limitations
 ===============

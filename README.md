@@ -62,7 +62,7 @@ and the levels above them are hand-written SPICE.
 ## 2 Results
 
 The figures below are the worst value at each corner of the `signoff run
-signoff/modquad.toml` of one .ci/run on a clean clone at commit 46060a7
+signoff/modquad.toml` of one .ci/run on a clean clone at commit 8579765
 (2026-12-21, 8 cores, empty HOME, Debian's python3 first on the PATH). The
 table was written by scripts/results_table.py from that run's
 build/signoff/modquad/spec/values.csv. The corners are tt (1.20 V, 27 C),
@@ -70,102 +70,119 @@ ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C), with
 the kit's wcs passives at ss and bcs at ff. Rows below model_freq_agreement
 are the project's own.
 
-A row marked "extracted core" simulates the drawn core from its extracted
-netlist (Magic, capacitance only, fingers merged per schematic device by
-modquad.fingers), with the bias block, bank bias, midrail, followers and LO
-ports on their schematics. values.csv labels these rows schematic, because
+A row marked "extracted blocks" simulates the drawn core, midrail, bank
+bias and followers from their extracted netlists (Magic, capacitance
+only, fingers merged per schematic device and floating metal folded into
+its neighbours by modquad.fingers), with the bias block and the LO ports
+on their schematics. values.csv labels these rows schematic, because
 sign-off labels a run by the least drawn of its cells. Rows marked
-"schematic" come from block benches on the leaf schematics, and rows marked
-"model" from the model bench, which simulates the same extracted core and
-schematics. The phase noise is the model's estimate from .noise densities.
+"schematic" come from block benches on the core and bias schematics with
+the drawn follower, and rows marked "model" from the model bench, which
+simulates the same netlists. The phase noise is the model's estimate from
+.noise densities.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| function_freq_tt | ≥ 5.1, ≤ 5.51 | GHz | 5.287 |  |  |  | extracted core |
-| function_quadrature | ≥ 85, ≤ 95 | deg | 89.97 | 89.99 | 89.96 | 89.95 | extracted core |
-| startup_time | ≤ 30 | ns | 5.021 | 6.271 | 6.89 | 4.604 | extracted core |
-| startup_sequence | ≥ 45, ≤ 135 | deg | 89.97 | 89.99 | 89.96 | 89.95 | extracted core |
-| phase_error_mean | ≥ -1, ≤ 1 | deg | -0.00609 |  |  |  | extracted core |
-| phase_error_sigma | ≤ 1 | deg | 0.3268 |  |  |  | extracted core |
-| phase_error_sigma_stretch (stretch) | ≤ 0.5 | deg | 0.3268 |  |  |  | extracted core |
-| phase_sequence_mismatch | ≥ 45, ≤ 135 | deg | 90.71 |  |  |  | extracted core |
-| amplitude_imbalance_sigma | ≤ 0.3 | dB | 0.03069 |  |  |  | extracted core |
-| tuning_full_cap | ≤ 5.1 | GHz | 4.869 | 4.848 | 4.758 | 4.869 | extracted core |
-| tuning_min_cap | ≥ 5.51 | GHz | 5.799 | 5.822 | 5.782 | 5.776 | extracted core |
-| tuning_overlap | ≥ 0 | MHz | 120.3 | 78.15 | 96.14 | 170.1 | extracted core |
-| lo_drive_i | ≥ 0.4 | V | 0.9653 | 0.9145 | 0.7503 | 0.887 | extracted core |
-| lo_drive_q | ≥ 0.4 | V | 0.9674 | 0.9163 | 0.7516 | 0.8888 | extracted core |
-| supply_current | ≤ 18 | mA | 16.03 |  |  |  | extracted core |
-| phase_noise | ≤ -102 | dBc/Hz | -113.5 | -113.9 | -111.9 | -111.6 | model |
-| phase_noise_stretch (stretch) | ≤ -110 | dBc/Hz | -113.5 | -113.9 | -111.9 | -111.6 | model |
-| model_freq_agreement | ≥ -2, ≤ 2 | % | 0.0018 | -0.000155 | 0.01607 | 0.01158 | model |
-| startup_seed | ≤ 1 | mV | 0.8403 | 0.8105 | 0.81 | 0.8632 | extracted core |
-| startup_sequence_adverse | ≥ 45, ≤ 135 | deg | 89.97 | 89.99 | 89.96 | 89.95 | extracted core |
-| tuning_sequence_low | ≥ 45 | deg | 89.91 | 89.94 | 89.93 | 89.93 | extracted core |
-| tuning_sequence_high | ≤ 135 | deg | 89.98 | 90 | 89.96 | 89.95 | extracted core |
-| lo_sequence | ≥ 45, ≤ 135 | deg | 89.95 | 89.96 | 89.95 | 89.95 | extracted core |
-| stress_oxide | ≤ 0 | lines | 0 | 0 | 0 | 0 | extracted core |
-| bias_tail_margin | ≥ 0.05 | V | 0.174 | 0.1219 | 0.1116 | 0.2362 | schematic |
-| vbsw_buffer_margin | ≥ 60 | deg | 73.01 | 78.77 | 101.1 | 68.83 | schematic |
-| vtail_loop_margin | ≥ 60 | deg | 81.46 | 84.1 | 82.36 | 77.55 | schematic |
-| phase_noise_code0 | ≤ -102 | dBc/Hz | -112.1 | -113 | -111 | -110.4 | model |
-| pn_tail | ≤ -112 | dBc/Hz | -114.9 | -115.3 | -113.5 | -113.3 | model |
-| pn_tail_code0 | ≤ -112 | dBc/Hz | -113.7 | -114.2 | -113 | -112.4 | model |
-| model_phase_sensitivity | ≥ 0.8, ≤ 1.25 |  | 1.041 |  |  |  | model |
-| sleep_current | ≤ 1 | uA | 0.09438 | 0.002751 | 0.2236 | 3.822 | extracted core |
-| ready_current | ≤ 0.7 | mA | 0.5969 | 0.5773 | 0.5377 | 0.6183 | extracted core |
-| wake_time | ≤ 10 | us | 1.469 | 1.975 | 3.533 | 4.011 | extracted core |
-| pd_stop_time | ≤ 50 | ns | 10.45 | 11.74 | 11.19 | 8.828 | extracted core |
-| pd_stop_time_negative_seed | ≤ 50 | ns | 10.45 |  |  |  | extracted core |
-| pd_stop_current | ≤ 1 | uA | 0.09377 | 0.001957 | 0.2232 | 3.822 | extracted core |
-| pd_restart_sequence | ≥ 45, ≤ 135 | deg | 89.97 | 89.99 | 89.96 | 89.96 | extracted core |
-| pd_restart_sequence_negative_seed | ≥ 45, ≤ 135 | deg | 89.97 |  |  |  | extracted core |
-| wake_startup_time | ≤ 30 | ns | 5.021 | 6.276 | 6.887 | 4.505 | extracted core |
-| wake_startup_time_negative_seed | ≤ 30 | ns | 4.996 |  |  |  | extracted core |
-| wake_startup_sequence | ≥ 45, ≤ 135 | deg | 89.97 | 89.99 | 89.96 | 89.95 | extracted core |
-| wake_startup_sequence_negative_seed | ≥ 45, ≤ 135 | deg | 89.97 |  |  |  | extracted core |
+| function_freq_tt | ≥ 5.1, ≤ 5.51 | GHz | 5.312 |  |  |  | extracted blocks |
+| function_quadrature | ≥ 85, ≤ 95 | deg | 89.96 | 90 | 89.96 | 89.96 | extracted blocks |
+| startup_time | ≤ 30 | ns | 4.956 | 6.208 | 6.858 | 4.499 | extracted blocks |
+| startup_sequence | ≥ 45, ≤ 135 | deg | 89.96 | 90 | 89.96 | 89.95 | extracted blocks |
+| phase_error_mean | ≥ -1, ≤ 1 | deg | 0.05387 |  |  |  | extracted blocks |
+| phase_error_sigma | ≤ 1 | deg | 0.3819 |  |  |  | extracted blocks |
+| phase_error_sigma_stretch (stretch) | ≤ 0.5 | deg | 0.3819 |  |  |  | extracted blocks |
+| phase_sequence_mismatch | ≥ 45, ≤ 135 | deg | 90.83 |  |  |  | extracted blocks |
+| amplitude_imbalance_sigma | ≤ 0.3 | dB | 0.03029 |  |  |  | extracted blocks |
+| tuning_full_cap | ≤ 5.1 | GHz | 4.886 | 4.864 | 4.764 | 4.886 | extracted blocks |
+| tuning_min_cap | ≥ 5.51 | GHz | 5.832 | 5.853 | 5.811 | 5.81 | extracted blocks |
+| tuning_overlap | ≥ 0 | MHz | 123.1 | 79.64 | 98.36 | 173.7 | extracted blocks |
+| lo_drive_i | ≥ 0.4 | V | 0.9467 | 0.8976 | 0.725 | 0.8654 | extracted blocks |
+| lo_drive_q | ≥ 0.4 | V | 0.9489 | 0.8993 | 0.7263 | 0.8672 | extracted blocks |
+| supply_current | ≤ 18 | mA | 15.49 |  |  |  | extracted blocks |
+| phase_noise | ≤ -102 | dBc/Hz | -113.3 | -113.7 | -111.6 | -111.4 | model |
+| phase_noise_stretch (stretch) | ≤ -110 | dBc/Hz | -113.3 | -113.7 | -111.6 | -111.4 | model |
+| model_freq_agreement | ≥ -2, ≤ 2 | % | 0.01074 | 0.004487 | 0.01672 | 0.01035 | model |
+| startup_seed | ≤ 1 | mV | 0.8445 | 0.8133 | 0.8128 | 0.8666 | extracted blocks |
+| startup_sequence_adverse | ≥ 45, ≤ 135 | deg | 89.96 | 89.99 | 89.96 | 89.96 | extracted blocks |
+| tuning_sequence_low | ≥ 45 | deg | 89.92 | 89.94 | 89.93 | 89.93 | extracted blocks |
+| tuning_sequence_high | ≤ 135 | deg | 89.99 | 90 | 89.96 | 89.96 | extracted blocks |
+| lo_sequence | ≥ 45, ≤ 135 | deg | 89.95 | 89.96 | 89.95 | 89.96 | extracted blocks |
+| stress_oxide | ≤ 0 | lines | 0 | 0 | 0 | 0 | extracted blocks |
+| stress_core_peak | ≤ 1.58 | V | 1.472 | 1.494 | 1.283 | 1.293 | extracted blocks |
+| stress_oxide_stop | ≤ 0 | lines | 0 | 0 | 0 | 0 | extracted blocks |
+| stress_core_peak_stop | ≤ 1.58 | V | 1.482 | 1.498 | 1.289 | 1.319 | extracted blocks |
+| bias_tail_margin | ≥ 0.05 | V | 0.1779 | 0.1262 | 0.1165 | 0.24 | schematic |
+| vbsw_buffer_margin | ≥ 60 | deg | 72.77 | 78.75 | 101.3 | 68.51 | schematic |
+| vtail_loop_margin | ≥ 60 | deg | 81.43 | 84.01 | 82.25 | 77.57 | schematic |
+| phase_noise_code0 | ≤ -102 | dBc/Hz | -112 | -112.7 | -110.8 | -110.2 | model |
+| pn_tail | ≤ -112 | dBc/Hz | -114.7 | -115.1 | -113.1 | -112.9 | model |
+| pn_tail_code0 | ≤ -112 | dBc/Hz | -113.4 | -113.8 | -112.6 | -112 | model |
+| model_phase_sensitivity | ≥ 0.8, ≤ 1.25 |  | 1.026 |  |  |  | model |
+| sleep_current | ≤ 1 | uA | 0.02397 | 0.009913 | 0.1257 | 0.5782 | extracted blocks |
+| ready_current | ≤ 0.7 | mA | 0.5824 | 0.5678 | 0.5296 | 0.601 | extracted blocks |
+| wake_time | ≤ 10 | us | 1.476 | 2.166 | 2.21 | 4.007 | extracted blocks |
+| pd_stop_time | ≤ 50 | ns | 4.976 | 5.04 | 4.994 | 4.753 | extracted blocks |
+| pd_stop_time_negative_seed | ≤ 50 | ns | 4.976 |  |  |  | extracted blocks |
+| pd_stop_current | ≤ 1 | uA | 0.01412 | 0.00223 | 0.02382 | 0.5781 | extracted blocks |
+| pd_restart_sequence | ≥ 45, ≤ 135 | deg | 89.98 | 89.99 | 89.96 | 89.96 | extracted blocks |
+| pd_restart_sequence_negative_seed | ≥ 45, ≤ 135 | deg | 89.98 |  |  |  | extracted blocks |
+| wake_startup_time | ≤ 30 | ns | 4.921 | 6.241 | 6.852 | 4.328 | extracted blocks |
+| wake_startup_time_negative_seed | ≤ 30 | ns | 4.951 |  |  |  | extracted blocks |
+| wake_startup_sequence | ≥ 45, ≤ 135 | deg | 89.96 | 90 | 89.96 | 89.96 | extracted blocks |
+| wake_startup_sequence_negative_seed | ≥ 45, ≤ 135 | deg | 89.97 |  |  |  | extracted blocks |
 
 The mismatch rows are 30 fixed-seed samples at tt, and the phase error is
-taken at the LO outputs. Every row is met at every corner but two. The
-sleep current, and the current after PD rises in RUN, read 3.8 uA at
-ff_hot against at most 1 uA: 3.2 uA of it is the subthreshold current of
-the two cores' MS and tail stacks, which sit between the tanks at VDD and
-VSS, and only a change of the drawn core can cut it (doc/notes.rst, note
-31). Both rows stand in signoff/pending, so the configuration ends SIGNOFF
-OPEN. Four planted faults are caught: the bit 2 plate bias inverter fed
-from VDD (stress_oxide), the tail gate filter resistor drawn with width and
-length swapped (phase_noise, the model's row), the keeper's top device with
-its n-well on its drain (wake_time), and the via from the IP coupling track
-to the Q core's gate bus left out (LVS of the drawn core).
+taken at the LO outputs. Every row is met at every corner but one:
+pn_tail_code0 reads -111.96 dBc/Hz at ff_hot against -112, after every
+bias-line term rose by about 0.5 dB with the lower tail current and the
+extracted periphery (doc/notes.rst, note 43). It stands in signoff/pending
+with a find on the drawn bank bias, so the configuration ends SIGNOFF
+OPEN. A thick-oxide footer under each core's tail (7,200/0.45 um, gate on
+AWAKE) now holds the sleep current under 0.6 uA at every corner, against
+3.8 uA at ff_hot before (notes 36 and 37). The tail current is 4% lower
+than before, so that the MC devices keep 26 mV or more under the kit's
+1.6 V at the mixed-process crossings (note 38). Four planted faults are
+caught: the bit 2 plate bias PMOS of the drawn bank bias strapped to VDD
+(stress_oxide), the tail gate filter resistor drawn with width and length
+swapped (phase_noise, the model's row), the well of the drawn keeper's top
+device strapped to its drain (wake_time), and the via from the IP coupling
+track to the Q core's gate bus left out (LVS of the drawn core).
 
-The faults check of that run stopped at once on the tail filter patch,
-whose context had moved with the bias sheet. The patch was remade, and the
-whole .ci/run was repeated the same way on a clean clone at commit
-155365b. It ended with exit 0 after 42 min 52 s, of which 2126 s were the
-rows and 379 s the faults, and its values.csv equals the one above line for
-line. signoff/modquad.toml ended SIGNOFF OPEN with the two rows above in
-signoff/pending and its three faults caught. The longest benches of that
-run were tuning (eight decks four at a time, 5.8 to 6.6 minutes a corner on
-the loaded machine), lo at tt and code 0 (6.0 minutes) and a phase sample
-at tt (4.8 minutes), with the model at tt and code 4 at 4.6 minutes.
-The model and tuning benches then came to share one deck runner, and the
-whole .ci/run was repeated the same way at commit 25f3941: exit 0 after
-37 min 5 s (1862 s of rows, 305 s of faults), with the same values.csv and
-the same verdicts.
+The whole .ci/run ended with exit 0 after 38 min 42 s and 255 CPU-minutes
+of user time, against 37 to 43 minutes and about 575 CPU-minutes before
+this step. The sign-off of modquad took 1723 s for its rows and 436 s for
+its three faults, each with its rebuild (bank bias 2.8 min, keeper
+1.9 min, tail filter 7.2 min of wall time), and the four drawn blocks' own
+configurations about 1.5 minutes together. The 30-minute aim is still
+missed on this machine. The transients now end once their figure is
+decided, with the 2 ps step kept after a convergence run (doc/notes.rst,
+note 42). Summed over their run folders, the longest benches were phase
+(30 samples, 51 minutes), startup (48 runs, 43 minutes) and the model (8
+runs of up to four decks each, 35 minutes of wall time).
 
-The drawn core is judged by `signoff run signoff/qvco_core.toml`, which ended
-SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS
-match, and the core's own symmetry rows on the extracted netlist. The four
-tank nodes carry 133.3 fF of wiring each (spread 0.037 fF), the four MC gate
-lines 5.46 and 5.66 fF (spread 0.20 fF), and |D| is 0.12 fF, each against a
-limit of 0.5 fF. The core measures about 504 by 202 um (101,760 um2), and
-doc/qvco_core_layout.png shows it.
+The drawn blocks are judged each by its own configuration of kind analog,
+which ended SIGNOFF PASS in the same run: zero DRC errors in the kit's
+deck, an LVS match, the extracted netlist and one own row at the four
+corners. The table below gives their figures.
+
+| Block | Area (um2) | Own row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| follower (one cell, four instances) | 207 | follower_gain ≥ 0.6 V/V | 0.796 | 0.801 | 0.778 | 0.789 |
+| bank_bias | 44 | plate_bias_levels ≤ 10 mV | 0.00001 | 0.000001 | 0.00001 | 0.001 |
+| midrail | 7,149 | midrail_level_error ≤ 1% | 0.195 | 0.184 | 0.228 | 0.229 |
+| qvco_core | 136,530 | symmetry, below | | | | |
+
+The core's own symmetry rows hold on its extracted netlist: the four tank
+nodes carry the same wiring within 0.037 fF, the four MC gate lines within
+0.20 fF, and |D| is 0.12 fF, each against a limit of 0.5 fF. The follower
+carries a planted LVS fault (its sink's drain strapped to the foot), which
+its configuration catches. doc/qvco_core_layout.png shows the core.
 
 The datasheet, doc/datasheet.rst, gives every figure with its source and
 run, the model's terms, the area, the supply current in each state, the
-wake time, the mode changes and the power-up time. The crossings of the specified ranges are recorded in
-doc/crossings.rst, with every row met, and the design failures met on the
-way in doc/notes.rst.
+wake time, the mode changes and the power-up time. The crossings of the
+specified ranges, the mixed-process corners sf and fs among them, are
+recorded in doc/crossings.rst, and the design failures met on the way in
+doc/notes.rst.
 
 ## 3 Ports
 
