@@ -118,6 +118,11 @@ def schematic_devices(path, top):
     return groups
 
 
+def _tie_off(tokens):
+    """signoff's 1e15 Ohm resistor from a floating net to ground."""
+    return tokens[0][0].upper() == "R" and len(tokens) >= 4 and tokens[3] == "1e15"
+
+
 def floating_nets(ports, lines):
     """Nets that only wiring capacitors and signoff's 1e15 Ohm tie-offs touch.
 
@@ -128,14 +133,11 @@ def floating_nets(ports, lines):
     touched = defaultdict(set)
     for line in lines:
         tokens = line.split()
-        kind = tokens[0][0].upper()
+        kind = "T" if _tie_off(tokens) else tokens[0][0].upper()
         nets = [t for t in tokens[1:] if "=" not in t]
-        if kind == "C":
+        if kind in "CT":
             nets = nets[:2]
-        elif kind == "R":
-            nets = nets[:2] if len(nets) >= 3 and nets[2] == "1e15" else nets
-            kind = "T" if len(tokens) >= 4 and tokens[3] == "1e15" else "R"
-        else:
+        elif kind != "R":
             nets = nets[:-1]
         for net in nets:
             touched[net].add(kind)
@@ -156,10 +158,9 @@ def fold_floating(lines, floating):
     others = []
     for line in lines:
         tokens = line.split()
-        kind = tokens[0][0].upper()
-        if kind == "R" and len(tokens) >= 4 and tokens[3] == "1e15" and tokens[1] in floating:
+        if _tie_off(tokens) and tokens[1] in floating:
             continue
-        if kind == "C" and (tokens[1] in floating or tokens[2] in floating):
+        if tokens[0][0].upper() == "C" and (tokens[1] in floating or tokens[2] in floating):
             a, b = sorted((tokens[1], tokens[2]))
             if a != b:
                 capacitors[(a, b)] += number(tokens[3])
