@@ -333,15 +333,13 @@ proc core_half {} {
     # FOOT straps between the tail straps take every row's source bus to a
     # metal5 sheet under the TopMetal1 spine, which runs down past the VSS
     # line to the footer rows.
-    set k 1
-    foreach kind [lrange $pattern 1 end-2] {
+    for {set k 1} {$k < [llength $pattern] - 2} {incr k} {
         set u [expr {[slot_u $k] + 1.48}]
         vbus metal4 $u [expr {$y_bottom-0.8}] [expr {[lindex $rows 0]-0.8}] 0.9
         foreach y $rows {
             via_box via3 metal3 metal4 $u [expr {$y-0.8}] 0.9 0.9
             via_box via4 metal4 metal5 $u [expr {$y-0.8}] 0.9 0.9
         }
-        incr k
     }
     set u1 [expr {[slot_u 1]+0.9}]
     set u2 [expr {[slot_u 8]+1.8}]
