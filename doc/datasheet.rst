@@ -183,7 +183,7 @@ IREF pin and the line lands on its settled value when the fast path opens.
 The loop's phase margin is an own row (section 4). A thick-oxide footer
 under each core's tail (7,200/0.45 um) is held on by AWAKE in READY and
 RUN, where it drops 3.5 to 5.7 mV with its share of the core's current
-(bias bench), and opens in SLEEP, which cuts the subthreshold path from the
+(bias bench on the core and bias schematics, CI at 8579765), and opens in SLEEP, which cuts the subthreshold path from the
 tanks through MC, MS and the tail. Scaled copies of it sit under the
 reference device and the VBSW replica, so the tails keep their current.
 AWAKE falls 1.0 to 1.7 ns after PD rises and rises 2.6 to 3.9 ns after PD

@@ -957,3 +957,17 @@ rise was not run apart. The VBSW line's noise at 1 MHz (4.4 nV/rtHz) is
 mostly a white floor of 3.4 nV/rtHz that the 15 pF VBSW filter does not
 reach, so a larger filter capacitor would not lower it. No change has been
 made yet, and the row stands in signoff/pending.
+
+44. Drawn faults not reaching the simulated netlist
+===================================================
+
+The first clean-clone CI run of the drawn periphery (0e89726) reported
+bank_bias_high_from_vdd and keeper_well_on_drain as missed: every run of
+their rows stopped with "not an extraction of this cell". Each patch
+carries its slip in the layout script and in the schematic, but the
+fault's build remade only the merged extraction, so signoff compared the
+slipped layout with the unpatched schematic netlist that modquad lists.
+The builds now run make netlists first, and the next run (8579765) caught
+both. The same run showed make deleting the blocks' GDS and LVS netlists
+as intermediate files once its goal was built, which the block
+configurations read afterwards; they are now marked secondary.
