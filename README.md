@@ -157,7 +157,11 @@ missed on this machine. The transients now end once their figure is
 decided, with the 2 ps step kept after a convergence run (doc/notes.rst,
 note 42). Summed over their run folders, the longest benches were phase
 (30 samples, 51 minutes), startup (48 runs, 43 minutes) and the model (8
-runs of up to four decks each, 35 minutes of wall time).
+runs of up to four decks each, 35 minutes of wall time). Two later commits
+changed only the code of the finger merge and of the core's layout script,
+with byte-equal extracted and merged netlists, and the whole .ci/run was
+repeated the same way at e030701: exit 0 after 36 min 3 s and 240
+CPU-minutes, with the same results table and verdicts.
 
 The drawn blocks are judged each by its own configuration of kind analog,
 which ended SIGNOFF PASS in the same run: zero DRC errors in the kit's
