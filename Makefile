@@ -37,7 +37,7 @@ BLOCKS           := $(basename $(notdir $(filter-out layout/qvco_core.tcl,$(wild
 RESISTOR_BLOCKS  := midrail
 
 .PHONY: all venv netlists layout layout-png test sim signoff crossings ci clean phase-breakdown \
-        datasheet-plots
+        datasheet-plots power-up
 
 all: netlists
 
@@ -140,9 +140,20 @@ ci: test signoff
 phase-breakdown: netlists | $(PYTHON)
 	$(PYTHON) scripts/phase_breakdown.py $(GROUPS)
 
+# ---------------------------------------------------------------- power-up cases, outside CI
+# No row uses the power_up bench. Both reference sources and four supply ramps
+# at each corner, about a minute on eight cores, beside RUN for the datasheet.
+POWER_UP_CORNERS := tt,ss_cold,ss_hot,ff_hot
+POWER_UP_RAMPS   := 1u,10u,50u,1m
+
+power-up: netlists | $(PYTHON)
+	signoff sim $(CONFIG) power_up --corner $(POWER_UP_CORNERS) --at held=0,1 \
+	    --at ramp=$(POWER_UP_RAMPS) -j $(JOBS) --out $(RUN).sim.power_up
+
 # ---------------------------------------------------------------- datasheet plots and table, outside CI
 # RUN is the folder of one signoff run, and RUN_NAME names it in every figure
-# (RUN_NAME="CI at abc1234"). SKIP="phase_noise" leaves plots out.
+# (RUN_NAME="CI at abc1234"). SKIP="phase_noise" leaves plots out. The mode
+# tables also read the power-up cases beside RUN (make power-up).
 datasheet-plots: | $(PYTHON)
 	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) --run-name "$(RUN_NAME)" $(SKIP:%=--skip %)
 	$(PYTHON) scripts/datasheet_tables.py $(RUN)/spec/values.csv --run-name "$(RUN_NAME)" \
