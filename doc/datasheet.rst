@@ -111,8 +111,9 @@ Every figure of this datasheet holds over the conditions in the table below.
      - -20 to 85 C
      - -20, 27, 85 C
    * - IREF
-     - 100 uA
-     - 100 uA with 1 MOhm in parallel
+     - 100 uA, from a source that stays below VDD
+     - 100 uA with 1 MOhm in parallel, and at power-up also a source held
+       below VDD (section 5)
    * - Bank code
      - 0 to 7
      - every code in the tuning rows
@@ -141,6 +142,11 @@ from a block schematic, or from the model. Stretch rows are marked, and they gat
 nothing.
 
 .. include:: characteristics.rst
+
+A band code chosen at one end of the temperature range cannot hold its
+frequency at the other, so the code must be chosen at the operating
+temperature and chosen again after a large temperature change, for example
+at each wake.
 
 5. Modes, sleep and wake
 ========================
@@ -205,9 +211,19 @@ the last sample outside it, about its mean over the last 10 us of a 120 us
 run: VTAIL within 0.5 mV (about 1 MHz through the pushing), the other lines
 within 2 mV. The enable step is VTAIL 40 ns after the EN edge against its
 settled value, and the reference loop removes it within a few
-microseconds. The power_up bench ramps VDD and IREF from zero in 1 us with
-PD and EN low. The timer starts empty at power-up, so no fast path runs,
-and the buffer's filter settles through its own 1 MOhm.
+microseconds.
+
+The power_up bench ramps VDD and IREF together from zero over 1 us, 10 us,
+50 us or 1 ms, with PD and EN low, from two reference sources. One is the
+ideal source of section 3. The other is held below VDD, its current falling
+linearly to zero over the last 0.2 V, as a PMOS mirror's output does. The
+timer starts empty at power-up, so it closes neither fast path, and both
+filters charge through their 1 MOhm resistors. The ideal source lifts the
+IREF pin to as much as 1.75 V, 0.6 V above VDD, which turns the tail fast
+path's PMOS on from its drain side and charges the tail filter within about
+6 us of the end of a 1 us ramp. That pin voltage also lies across the MOS
+capacitor on IREF, beyond the kit's 1.6 V. A source held below VDD does
+neither, and the tail filter then settles through its resistor alone.
 
 .. include:: mode_tables.rst
 
@@ -215,15 +231,22 @@ EN may be asserted 10 us after PD low at every corner. The wake_start bench
 gives EN exactly then, and meets the start-up rows (section 4). If EN is
 already high when PD falls, the cores start by themselves as the tail and
 VBSW lines come up, and reach 90% of their running amplitude under 1 us
-after PD low with Q lagging I (pd_restart bench, which seeds the tanks
-only once the lines are within 2% of their settled values, so its figure
-errs long). The 30 ns start-up time applies only to an EN edge with the
-lines settled. After supply-on, PD must stay low for 100 us
-before the first EN and before the first sleep. The VBSW buffer's filter
-settles in that time (power_up bench), and so do the four varactor gates,
-which start from 0 V behind 1 MOhm and 3.3 pF (about 25 us to within
-2 mV, an estimate from six time constants) and which the keeper can hold
-through sleep but not charge.
+after PD low with Q lagging I. That figure is for a 1 us PD pulse in RUN
+(pd_restart bench), with 1 mV seeds given to the tanks once the lines are
+within 2% of their settled values. A restart after a long sleep, from the
+tanks' own noise, takes longer. The 30 ns start-up time applies only to an
+EN edge with the lines settled.
+
+After supply-on, PD must stay low for 200 us from the end of the supply
+ramp, with IREF rising with VDD, before the first EN and before the first
+sleep. That wait covers supply ramps of 1 us to 1 ms with either reference
+source at every corner. The longest case, the source held below VDD with a
+1 us ramp at ss_cold, settles in 190 us (power-up table above). An EN
+given earlier starts the cores with VTAIL and the VBSW buffer output away
+from their settled values. The four varactor gates, which start from 0 V
+behind 1 MOhm and 3.3 pF, settle well within the wait (about 25 us to
+within 2 mV, an estimate from six time constants), and the keeper can hold
+them through sleep but not charge them.
 
 6. Model
 ========
@@ -469,9 +492,10 @@ reaches 0.33 V at most when they open, and their gate sees VDD.
 - The tuning curves of the model use the swing correction and theta of
   code 4 at every code and Vtune.
 - The wake time holds for a sleep entered from READY or RUN at least
-  100 us after supply-on. A late IREF delays the wake by about its own
-  delay (IREF 1 us late at ff_hot: 5.0 us, a scratch copy of the wake
-  bench on the extracted core at 5109c38).
+  200 us after the end of the supply ramp (ramps of 1 us to 1 ms, section
+  5). A late IREF delays the wake by about its own delay (IREF 1 us late
+  at ff_hot: 5.0 us, a scratch copy of the wake bench on the extracted
+  core at 5109c38).
 - The bias block is a schematic and the coils are models, so the bias
   block's area is an estimate and no row yet runs on the assembled macro.
   The VSS port of the drawn core sits on a bar under the footers, which the

@@ -598,10 +598,11 @@ project.
        26 us.
      - breaks wake_time in that sequence
      - Not changed in the circuit. A fast path for the gates would sit in
-       the drawn core. The datasheet requires PD low for 100 us after
-       supply-on, before the first EN and the first sleep, and the wake
+       the drawn core. The datasheet requires PD low for 200 us after the
+       supply ramp, before the first EN and the first sleep, and the wake
        time is stated for a sleep entered from READY or RUN.
-     - datasheet, modes section and limitations
+     - datasheet, modes section and limitations; power_up bench, both
+       reference sources, ramps of 1 us to 1 ms (note 45)
    * - R2
      - At ff_hot the periphery alone drew 1.1 uA in sleep, so the open
        sleep row was not only the cores' leakage.

@@ -971,3 +971,26 @@ The builds now run make netlists first, and the next run (8579765) caught
 both. The same run showed make deleting the blocks' GDS and LVS netlists
 as intermediate files once its goal was built, which the block
 configurations read afterwards; they are now marked secondary.
+
+45. Power-up wait too short for a reference held below VDD
+==========================================================
+
+The datasheet asked for PD low 100 us after supply-on, from a power_up
+bench that ran only the ideal 100 uA source with 1 MOhm across it and a
+1 us ramp (87.6 us at ss_cold). That source lifts the IREF pin to 1.75 V
+at ss_cold, 0.6 V above VDD. The tail fast path's PMOS, its gate at VDD,
+then conducts from its drain side: a scratch copy of the ss_cold case with
+a 0 V source in series read 62 pC through it in the first 10 us (peak
+95 uA), which charges the 100 pF tail filter within about 4 us of the end
+of the ramp. A reference that cannot rise above VDD, as a PMOS mirror's
+output, leaves both filters to their 1 MOhm resistors. The bench now takes
+such a source (held = 1) and the supply ramp (ramp) as parameters, and
+make power-up runs both sources at 1 us, 10 us, 50 us and 1 ms at the four
+corners (commit 19ed24b). The worst case, the held source with a 1 us ramp
+at ss_cold, settles in 189.6 us from the end of the ramp (VTAIL 134.7 us).
+The ideal source is worst at 10 us (174.8 us), and both track a 1 ms ramp.
+Scratch runs of the same bench at ss_cold, both sources at 0.1, 2, 3, 5,
+20, 100, 200 and 500 us and the ideal source at 6, 7, 8, 12 and 15 us,
+found no longer case (at most 190.0 us, held source at 0.1 us). No circuit was changed. The datasheet now asks
+for 200 us from the end of the supply ramp and states the IREF source
+condition.

@@ -218,7 +218,9 @@ whole-circuit benches at the crossings of the specified ranges, outside CI
 by device group. doc/qvco_core_layout.png is written from the GDS by
 `make layout-png`, and `make datasheet-plots RUN=build/signoff/modquad
 RUN_NAME="CI at <commit>"` writes the datasheet's plots and generated tables
-from one sign-off run.
+from one sign-off run. The power_up bench, which no row uses, runs its cases
+beside that run with `make power-up RUN=build/signoff/modquad JOBS=8`
+before the tables are written.
 
 Set up a virtual environment under build/venv (numpy, scipy, pytest and
 matplotlib), then run the main bench at the typical corner. A distribution's
