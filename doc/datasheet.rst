@@ -143,10 +143,13 @@ nothing.
 
 .. include:: characteristics.rst
 
-A band code chosen at one end of the temperature range cannot hold its
-frequency at the other, so the code must be chosen at the operating
-temperature and chosen again after a large temperature change, for example
-at each wake.
+A band code chosen at one end of the temperature range cannot be relied on
+to hold its frequency at the other (at ss and 1.14 V the frequency at a
+fixed code and Vtune falls by 42 to 100 MHz from -20 to 85 C, against 172
+to 279 MHz of Vtune range per code, tuning bench at both ends of Vtune,
+extracted blocks, CI at 6508967), so the code must be chosen at the
+operating temperature and chosen again after a large temperature change,
+for example at each wake.
 
 5. Modes, sleep and wake
 ========================

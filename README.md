@@ -161,7 +161,13 @@ runs of up to four decks each, 35 minutes of wall time). Two later commits
 changed only the code of the finger merge and of the core's layout script,
 with byte-equal extracted and merged netlists, and the whole .ci/run was
 repeated the same way at e030701: exit 0 after 36 min 3 s and 240
-CPU-minutes, with the same results table and verdicts.
+CPU-minutes, with the same results table and verdicts. The power-up cases
+of the datasheet (commits 19ed24b to 6508967) changed the power_up bench,
+which no row uses, the mode-table generator and the documents, and the
+whole .ci/run at 6508967 ended the same way: exit 0 after 31 min 41 s and
+211 CPU-minutes, the same results table, modquad SIGNOFF OPEN on
+pn_tail_code0 alone, 3 of 3 faults caught, the other four configurations
+SIGNOFF PASS.
 
 The drawn blocks are judged each by its own configuration of kind analog,
 which ended SIGNOFF PASS in the same run: zero DRC errors in the kit's
