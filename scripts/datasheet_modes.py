@@ -47,13 +47,18 @@ class TableError(Exception):
     """A run folder, log or figure is missing or unreadable."""
 
 
-def read_log(run, bench, corner):
-    """Last value printed under each name in the log of one bench run."""
+def bench_folders(run, bench):
+    """Where the runs of one bench lie, in the run or beside it."""
     # A bench that no row uses is not part of a sign-off run, and is taken
     # from `signoff sim` of it beside the run.
-    candidates = [os.path.join(folder, name)
-                  for folder in (os.path.join(run, "spec", bench, corner),
-                                 os.path.join(f"{run}.sim.{bench}", "spec", bench, corner))
+    return (os.path.join(run, "spec", bench),
+            os.path.join(f"{run}.sim.{bench}", "spec", bench))
+
+
+def read_log(run, bench, corner):
+    """Last value printed under each name in the log of one bench run."""
+    candidates = [os.path.join(folder, corner, name)
+                  for folder in bench_folders(run, bench)
                   for name in ("run.log", "command.log")]
     path = next((candidate for candidate in candidates if os.path.isfile(candidate)), None)
     if path is None:
@@ -96,31 +101,27 @@ def ramp_label(ramp):
     return f"{seconds * 1e6:g} us"
 
 
-def power_up_folder(run, corner, held, ramp):
-    """Case folder as signoff sim names it (held=0 prints as held_0.0)."""
-    for base in (os.path.join(run, "spec", "power_up"),
-                 os.path.join(f"{run}.sim.power_up", "spec", "power_up")):
-        for name in (f"{corner}_held_{held}.0_ramp_{ramp}", f"{corner}_held_{held}_ramp_{ramp}"):
-            if os.path.isdir(os.path.join(base, name)):
-                return name
-    raise TableError(f"power_up: no case held={held} ramp={ramp} at {corner} under {run}")
-
-
 def power_up_cases(run):
-    """Every (source, ramp) case found at any corner, by source and then ramp."""
-    cases = set()
-    for base in (os.path.join(run, "spec", "power_up"),
-                 os.path.join(f"{run}.sim.power_up", "spec", "power_up")):
+    """Run folder of each corner for every (source, ramp) case, by source and then ramp."""
+    cases = {}
+    for base in bench_folders(run, "power_up"):
         if not os.path.isdir(base):
             continue
         for name in os.listdir(base):
             match = POWER_UP_CASE.match(name)
             if match is None:
                 raise TableError(f"power_up: unexpected run folder {name} in {base}")
-            cases.add((match.group("held"), match.group("ramp")))
+            case = (match.group("held"), match.group("ramp"))
+            cases.setdefault(case, {})[match.group("corner")] = name
     if not cases:
         raise TableError(f"no power_up cases under {run} or beside it")
-    return sorted(cases, key=lambda case: (case[0], ramp_seconds(case[1])))
+    for (held, ramp), folders in cases.items():
+        for corner in CORNERS:
+            if corner not in folders:
+                raise TableError(f"power_up: no case held={held} ramp={ramp} at {corner} "
+                                 f"under {run}")
+    return {case: cases[case]
+            for case in sorted(cases, key=lambda case: (case[0], ramp_seconds(case[1])))}
 
 
 def write_tables(run, run_name):
@@ -164,10 +165,10 @@ def write_tables(run, run_name):
                  ["Corner", "Enable to 90% tail current (ns)", "VTAIL step at enable (mV)"], rows)
 
     rows = []
-    for held, ramp in power_up_cases(run):
+    for (held, ramp), folders in power_up_cases(run).items():
         cells, peak = [], 0.0
         for corner in CORNERS:
-            folder = power_up_folder(run, corner, held, ramp)
+            folder = folders[corner]
             figures = read_log(run, "power_up", folder)
             cells.append(f"{figure(figures, 'power_up', folder, 'vtail_settle_us'):.1f} / "
                          f"{figure(figures, 'power_up', folder, 'drive_settle_us'):.1f}")
