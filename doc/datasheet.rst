@@ -224,7 +224,8 @@ timer starts empty at power-up, so it closes neither fast path, and both
 filters charge through their 1 MOhm resistors. The ideal source lifts the
 IREF pin to as much as 1.75 V, 0.6 V above VDD, which turns the tail fast
 path's PMOS on from its drain side and charges the tail filter within about
-6 us of the end of a 1 us ramp. That pin voltage also lies across the MOS
+6 us of the end of a 1 us ramp (power-up table below, schematic blocks).
+That pin voltage also lies across the MOS
 capacitor on IREF, beyond the kit's 1.6 V. A source held below VDD does
 neither, and the tail filter then settles through its resistor alone.
 

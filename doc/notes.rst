@@ -991,6 +991,6 @@ at ss_cold, settles in 189.6 us from the end of the ramp (VTAIL 134.7 us).
 The ideal source is worst at 10 us (174.8 us), and both track a 1 ms ramp.
 Scratch runs of the same bench at ss_cold, both sources at 0.1, 2, 3, 5,
 20, 100, 200 and 500 us and the ideal source at 6, 7, 8, 12 and 15 us,
-found no longer case (at most 190.0 us, held source at 0.1 us). No circuit was changed. The datasheet now asks
-for 200 us from the end of the supply ramp and states the IREF source
-condition.
+found no longer case (at most 190.0 us, held source at 0.1 us). No
+circuit was changed. The datasheet now asks for 200 us from the end of the
+supply ramp and states the IREF source condition.
