@@ -8,7 +8,7 @@ export PDK_ROOT  ?= /opt/pdk
 SYSTEM_PYTHON    ?= python3
 VENV             := build/venv
 PYTHON           := $(VENV)/bin/python
-PACKAGES         := numpy scipy pytest matplotlib
+PACKAGES         := numpy scipy pytest matplotlib klayout
 CONFIG           := signoff/modquad.toml
 CONFIGS          := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH            ?= main
@@ -36,7 +36,7 @@ MERGED           := build/merged/qvco_core.spice
 BLOCKS           := $(basename $(notdir $(filter-out layout/qvco_core.tcl,$(wildcard layout/*.tcl))))
 RESISTOR_BLOCKS  := midrail
 
-.PHONY: all venv netlists layout layout-png test sim signoff crossings ci clean phase-breakdown \
+.PHONY: all venv netlists layout layout-png test tie-reach sim signoff crossings ci clean phase-breakdown \
         datasheet-plots power-up
 
 all: netlists
@@ -121,6 +121,14 @@ layout-png: $(LAYOUT)
 test: netlists layout | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# ---------------------------------------------------------------- substrate ties of the drawn blocks
+# The kit's latch-up rule LU.b (20 um from N+ active to a substrate tie) for
+# every part of the N+ active of each drawn block (modquad.tie_reach).
+tie-reach: $(LAYOUT) $(BLOCKS:%=build/layout/%.gds) | $(PYTHON)
+	@status=0; for cell in qvco_core $(BLOCKS); do \
+	    $(PYTHON) -m modquad.tie_reach --max 20 build/layout/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
 # ---------------------------------------------------------------- one bench at one corner
 sim: netlists layout | $(PYTHON)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -133,7 +141,7 @@ signoff: netlists layout | $(PYTHON)
 crossings: netlists layout | $(PYTHON)
 	signoff sim crossings/modquad.toml $(CROSSINGS) -j $(JOBS) --out build/crossings
 
-ci: test signoff
+ci: test tie-reach signoff
 
 # ---------------------------------------------------------------- phase-error sigma by group, outside CI
 # Nine groups of 30 samples at tt, about 80 minutes on two cores. GROUPS="ms mc" runs a few.

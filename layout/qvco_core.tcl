@@ -60,7 +60,7 @@ set u_trim       236.0     ;# tank trim caps at the outer end of the rails
 
 # Trim lengths of the tank nodes, set from the extracted core so that the
 # four tank nodes carry the same capacitance to ground.
-array set trim_len {IP 3.82 IN 7.06 QP 2.00 QN 6.85}
+array set trim_len {IP 3.99 IN 7.06 QP 2.00 QN 6.97}
 set bus_w         0.60
 set strap_w       0.30
 set rail_w        3.00
@@ -178,7 +178,10 @@ proc row_u2 {} { expr {[slot_u 9] + 0.8} }
 # Both gate ends of every unit get a bar over their pads. A gates meet their
 # buses on the bars, B gates rise on metal2 to buses just outside, and each
 # top bus is joined to its bottom one at the row end, at join_a and join_b.
-proc unit_row {tag y drain_a drain_b source_a source_b join_a join_b} {
+# Every row has a substrate tie under it, which the dummies join; top_tie
+# adds one over it, joined the same way, for a row with no other tie within
+# 20 um of its fingers' top ends.
+proc unit_row {tag y drain_a drain_b source_a source_b join_a join_b {top_tie 0}} {
     global pattern unit dummy gate_a gate_b
     set k 0
     foreach kind $pattern {
@@ -191,6 +194,7 @@ proc unit_row {tag y drain_a drain_b source_a source_b join_a join_b} {
             }
             rect metal2 [expr {$u-0.39}] [expr {$y+8.70}] [expr {$u+0.39}] [expr {$y+9.365}]
             rect metal1 [expr {$u-0.42}] [expr {$y-11.80}] [expr {$u-0.16}] [expr {$y-8.80}]
+            if {$top_tie} { rect metal1 [expr {$u-0.42}] [expr {$y+8.80}] [expr {$u-0.16}] [expr {$y+11.80}] }
             incr k
             continue
         }
@@ -232,6 +236,7 @@ proc unit_row {tag y drain_a drain_b source_a source_b join_a join_b} {
         via3 $u_join [expr {$y+$height}]
     }
     tap [row_u1] [expr {$y-12.0}] [row_u2] [expr {$y-11.6}]
+    if {$top_tie} { tap [row_u1] [expr {$y+11.6}] [row_u2] [expr {$y+12.0}] }
 }
 
 # ================================================================ one core
@@ -241,7 +246,9 @@ proc core_half {} {
     # ------------------------------------------------------------ MC and MS rows
     # MC: A drains on P, B drains on N, sources on X1 and X2.
     # MS: A drains on X1, B drains on X2, sources on TAIL.
-    unit_row mc $y_mc  6.0 -6.0  2.0 -2.0  29.2 32.8
+    # The MC row's tie under it is 20.5 um from its fingers' top ends, so
+    # the MC row has a second tie over it.
+    unit_row mc $y_mc  6.0 -6.0  2.0 -2.0  29.2 32.8 1
     unit_row ms $y_ms  6.0 -6.0  0.0  0.0  8.2  7.4
 
     # ------------------------------------------------------------ straps per unit
@@ -303,8 +310,16 @@ proc core_half {} {
         hbus metal3 [expr {min([row_u1], $u_lo)}] [expr {max([row_u2], $u_hi)}] [expr {$y-0.8}] 1.0
     }
     set y_bottom [lindex $rows end]
+    # The tail tie runs under the rows and up both ends of them, because the
+    # middle rows lie more than 20 um from the ties under the tail and the
+    # MS row. The end strips keep 1.0 um from the diffusion, which ends
+    # 10.5 um either side of u_mid.
     set y_tap_tail [expr {$y_bottom - 3.5}]
-    tap [expr {$u_mid-10.5}] [expr {$y_tap_tail-0.2}] [expr {$u_mid+10.5}] [expr {$y_tap_tail+0.2}]
+    set y_tap_top  [expr {$y_tail + 2.0}]
+    tap [expr {$u_mid-11.9}] [expr {$y_tap_tail-0.2}] [expr {$u_mid+11.9}] [expr {$y_tap_tail+0.2}]
+    foreach {u1 u2} [list [expr {$u_mid-11.9}] [expr {$u_mid-11.5}] [expr {$u_mid+11.5}] [expr {$u_mid+11.9}]] {
+        tap $u1 [expr {$y_tap_tail-0.2}] $u2 $y_tap_top
+    }
     hbus metal3 0.0 [row_u2] $y_vss 1.0
 
     # tail straps from the MS sources through every row's TAIL bus
@@ -320,8 +335,8 @@ proc core_half {} {
     }
 
     # ------------------------------------------------------------ taps to VSS
-    # The row taps, the tail rows' VSS buses and the tail tap join the VSS
-    # line under the tail on straps at the dummy slots.
+    # The ties under the MC and MS rows and the tail tie join the VSS line
+    # under the tail on straps at the dummy slots.
     foreach k {0 9} {
         set u [slot_u $k]
         vbus metal4 $u $y_vss [expr {$y_mc-11.8}] $strap_w
