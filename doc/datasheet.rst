@@ -342,7 +342,7 @@ amplitude ratio g and a phase error phi between I and Q, the image
 rejection ratio is (1 + 2 g cos(phi) + g^2) / (1 - 2 g cos(phi) + g^2)
 (B. Razavi, RF Microelectronics, second edition, section on image-reject
 receivers). The table below evaluates it for the 30-sample sigmas of the
-extracted blocks at tt (CI at 8579765), taken together at one, two and three
+extracted blocks at tt (CI at 307428d), taken together at one, two and three
 sigma.
 
 .. list-table::
@@ -419,6 +419,15 @@ would add about 4 dB to the VTAIL term of the bias noise
 (doc/design_review.rst, W4). The drawn blocks and the estimate come to
 about 256,000 um2 without the coils and before the assembly's own wiring.
 This total is an estimate, not a drawn figure.
+
+Every part of the N+ active outside NWell in the drawn blocks lies within
+20 um of a contacted substrate tie, the kit's latch-up rule LU.b, as
+``make tie-reach`` measures it on each block's GDS (drawn layout, CI at
+307428d): qvco_core 18.73 um, at the varactors' far ends from the tie over
+the bank switches, follower 10.54 um, midrail 6.75 um and bank_bias
+1.21 um. In the core each MC row has a tie under it and one over it, each
+MS row a tie under it, and each tail's tie runs under its eight rows and up
+both ends of them.
 
 11. Device stress
 =================

@@ -994,3 +994,23 @@ Scratch runs of the same bench at ss_cold, both sources at 0.1, 2, 3, 5,
 found no longer case (at most 190.0 us, held source at 0.1 us). No
 circuit was changed. The datasheet now asks for 200 us from the end of the
 supply ramp and states the IREF source condition.
+
+46. N+ active beyond the reach of a substrate tie
+=================================================
+
+The kit's latch-up rule LU.b allows at most 20 um from any part of N+
+active in the p-well to a substrate tie. modquad.tie_reach, run on the
+core drawn at 863625b, measured every part of its N+ active against the
+contacted p+ ties and found 24 parts beyond the limit, the farthest at
+21.73 um: the top 0.53 um of every MC finger, whose only tie ran under
+the row, and the middles of the fourth and fifth tail rows, between the
+ties under the tail and under the MS row. The kit's KLayout deck, run on
+the same GDS with its latch-up table, reported none of them, because it
+passes an N+ shape when any part of it lies within reach, and the
+sign-off's DRC passed too. The MC row now has a second tie over it,
+joined to VSS through its dummies like the one under it, and the tail tie
+runs up both ends of the tail rows. That tie over the MC row added more
+capacitance to ground on the B gate buses than on the A ones, and the IP
+and QN trims grew by 0.17 and 0.12 um to even the tank nodes again. The
+farthest part is now 18.73 um from a tie, at the varactors' far ends, and
+make tie-reach checks every drawn block in make ci.

@@ -62,8 +62,8 @@ and the levels above them are hand-written SPICE.
 ## 2 Results
 
 The figures below are the worst value at each corner of the `signoff run
-signoff/modquad.toml` of one .ci/run on a clean clone at commit 8579765
-(2026-12-21, 8 cores, empty HOME, Debian's python3 first on the PATH). The
+signoff/modquad.toml` of one .ci/run on a clean clone at commit 307428d
+(2026-12-24, 8 cores, empty HOME, Debian's python3 first on the PATH). The
 table was written by scripts/results_table.py from that run's
 build/signoff/modquad/spec/values.csv. The corners are tt (1.20 V, 27 C),
 ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C), with
@@ -84,55 +84,55 @@ simulates the same netlists. The phase noise is the model's estimate from
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | function_freq_tt | ≥ 5.1, ≤ 5.51 | GHz | 5.312 |  |  |  | extracted blocks |
-| function_quadrature | ≥ 85, ≤ 95 | deg | 89.96 | 90 | 89.96 | 89.96 | extracted blocks |
-| startup_time | ≤ 30 | ns | 4.956 | 6.208 | 6.858 | 4.499 | extracted blocks |
-| startup_sequence | ≥ 45, ≤ 135 | deg | 89.96 | 90 | 89.96 | 89.95 | extracted blocks |
-| phase_error_mean | ≥ -1, ≤ 1 | deg | 0.05387 |  |  |  | extracted blocks |
-| phase_error_sigma | ≤ 1 | deg | 0.3819 |  |  |  | extracted blocks |
-| phase_error_sigma_stretch (stretch) | ≤ 0.5 | deg | 0.3819 |  |  |  | extracted blocks |
-| phase_sequence_mismatch | ≥ 45, ≤ 135 | deg | 90.83 |  |  |  | extracted blocks |
-| amplitude_imbalance_sigma | ≤ 0.3 | dB | 0.03029 |  |  |  | extracted blocks |
-| tuning_full_cap | ≤ 5.1 | GHz | 4.886 | 4.864 | 4.764 | 4.886 | extracted blocks |
-| tuning_min_cap | ≥ 5.51 | GHz | 5.832 | 5.853 | 5.811 | 5.81 | extracted blocks |
-| tuning_overlap | ≥ 0 | MHz | 123.1 | 79.64 | 98.36 | 173.7 | extracted blocks |
-| lo_drive_i | ≥ 0.4 | V | 0.9467 | 0.8976 | 0.725 | 0.8654 | extracted blocks |
-| lo_drive_q | ≥ 0.4 | V | 0.9489 | 0.8993 | 0.7263 | 0.8672 | extracted blocks |
+| function_quadrature | ≥ 85, ≤ 95 | deg | 89.96 | 89.99 | 89.96 | 89.95 | extracted blocks |
+| startup_time | ≤ 30 | ns | 4.956 | 6.201 | 6.859 | 4.498 | extracted blocks |
+| startup_sequence | ≥ 45, ≤ 135 | deg | 89.96 | 89.99 | 89.96 | 89.95 | extracted blocks |
+| phase_error_mean | ≥ -1, ≤ 1 | deg | 0.04915 |  |  |  | extracted blocks |
+| phase_error_sigma | ≤ 1 | deg | 0.3822 |  |  |  | extracted blocks |
+| phase_error_sigma_stretch (stretch) | ≤ 0.5 | deg | 0.3822 |  |  |  | extracted blocks |
+| phase_sequence_mismatch | ≥ 45, ≤ 135 | deg | 90.82 |  |  |  | extracted blocks |
+| amplitude_imbalance_sigma | ≤ 0.3 | dB | 0.0303 |  |  |  | extracted blocks |
+| tuning_full_cap | ≤ 5.1 | GHz | 4.885 | 4.864 | 4.764 | 4.885 | extracted blocks |
+| tuning_min_cap | ≥ 5.51 | GHz | 5.831 | 5.853 | 5.811 | 5.809 | extracted blocks |
+| tuning_overlap | ≥ 0 | MHz | 123.1 | 79.62 | 98.34 | 173.7 | extracted blocks |
+| lo_drive_i | ≥ 0.4 | V | 0.9467 | 0.8975 | 0.725 | 0.8654 | extracted blocks |
+| lo_drive_q | ≥ 0.4 | V | 0.9489 | 0.8993 | 0.7262 | 0.8672 | extracted blocks |
 | supply_current | ≤ 18 | mA | 15.49 |  |  |  | extracted blocks |
-| phase_noise | ≤ -102 | dBc/Hz | -113.3 | -113.7 | -111.6 | -111.4 | model |
-| phase_noise_stretch (stretch) | ≤ -110 | dBc/Hz | -113.3 | -113.7 | -111.6 | -111.4 | model |
-| model_freq_agreement | ≥ -2, ≤ 2 | % | 0.01074 | 0.004487 | 0.01672 | 0.01035 | model |
-| startup_seed | ≤ 1 | mV | 0.8445 | 0.8133 | 0.8128 | 0.8666 | extracted blocks |
-| startup_sequence_adverse | ≥ 45, ≤ 135 | deg | 89.96 | 89.99 | 89.96 | 89.96 | extracted blocks |
+| phase_noise | ≤ -102 | dBc/Hz | -113.3 | -113.8 | -111.6 | -111.4 | model |
+| phase_noise_stretch (stretch) | ≤ -110 | dBc/Hz | -113.3 | -113.8 | -111.6 | -111.4 | model |
+| model_freq_agreement | ≥ -2, ≤ 2 | % | 0.01052 | 0.004688 | 0.01644 | 0.01034 | model |
+| startup_seed | ≤ 1 | mV | 0.8443 | 0.8132 | 0.8127 | 0.8665 | extracted blocks |
+| startup_sequence_adverse | ≥ 45, ≤ 135 | deg | 89.96 | 89.99 | 89.96 | 89.95 | extracted blocks |
 | tuning_sequence_low | ≥ 45 | deg | 89.92 | 89.94 | 89.93 | 89.93 | extracted blocks |
-| tuning_sequence_high | ≤ 135 | deg | 89.99 | 90 | 89.96 | 89.96 | extracted blocks |
-| lo_sequence | ≥ 45, ≤ 135 | deg | 89.95 | 89.96 | 89.95 | 89.96 | extracted blocks |
+| tuning_sequence_high | ≤ 135 | deg | 89.98 | 89.99 | 89.95 | 89.95 | extracted blocks |
+| lo_sequence | ≥ 45, ≤ 135 | deg | 89.95 | 89.95 | 89.95 | 89.96 | extracted blocks |
 | stress_oxide | ≤ 0 | lines | 0 | 0 | 0 | 0 | extracted blocks |
 | stress_core_peak | ≤ 1.58 | V | 1.472 | 1.494 | 1.283 | 1.293 | extracted blocks |
 | stress_oxide_stop | ≤ 0 | lines | 0 | 0 | 0 | 0 | extracted blocks |
-| stress_core_peak_stop | ≤ 1.58 | V | 1.482 | 1.498 | 1.289 | 1.319 | extracted blocks |
+| stress_core_peak_stop | ≤ 1.58 | V | 1.482 | 1.498 | 1.288 | 1.32 | extracted blocks |
 | bias_tail_margin | ≥ 0.05 | V | 0.1779 | 0.1262 | 0.1165 | 0.24 | schematic |
 | vbsw_buffer_margin | ≥ 60 | deg | 72.77 | 78.75 | 101.3 | 68.51 | schematic |
 | vtail_loop_margin | ≥ 60 | deg | 81.43 | 84.01 | 82.25 | 77.57 | schematic |
 | phase_noise_code0 | ≤ -102 | dBc/Hz | -112 | -112.7 | -110.8 | -110.2 | model |
 | pn_tail | ≤ -112 | dBc/Hz | -114.7 | -115.1 | -113.1 | -112.9 | model |
 | pn_tail_code0 | ≤ -112 | dBc/Hz | -113.4 | -113.8 | -112.6 | -112 | model |
-| model_phase_sensitivity | ≥ 0.8, ≤ 1.25 |  | 1.026 |  |  |  | model |
-| sleep_current | ≤ 1 | uA | 0.02397 | 0.009913 | 0.1257 | 0.5782 | extracted blocks |
+| model_phase_sensitivity | ≥ 0.8, ≤ 1.25 |  | 1.029 |  |  |  | model |
+| sleep_current | ≤ 1 | uA | 0.02397 | 0.009915 | 0.03614 | 0.5782 | extracted blocks |
 | ready_current | ≤ 0.7 | mA | 0.5824 | 0.5678 | 0.5296 | 0.601 | extracted blocks |
-| wake_time | ≤ 10 | us | 1.476 | 2.166 | 2.21 | 4.007 | extracted blocks |
-| pd_stop_time | ≤ 50 | ns | 4.976 | 5.04 | 4.994 | 4.753 | extracted blocks |
-| pd_stop_time_negative_seed | ≤ 50 | ns | 4.976 |  |  |  | extracted blocks |
+| wake_time | ≤ 10 | us | 1.475 | 2.157 | 2.222 | 4.007 | extracted blocks |
+| pd_stop_time | ≤ 50 | ns | 4.976 | 5.041 | 4.997 | 4.751 | extracted blocks |
+| pd_stop_time_negative_seed | ≤ 50 | ns | 4.975 |  |  |  | extracted blocks |
 | pd_stop_current | ≤ 1 | uA | 0.01412 | 0.00223 | 0.02382 | 0.5781 | extracted blocks |
-| pd_restart_sequence | ≥ 45, ≤ 135 | deg | 89.98 | 89.99 | 89.96 | 89.96 | extracted blocks |
-| pd_restart_sequence_negative_seed | ≥ 45, ≤ 135 | deg | 89.98 |  |  |  | extracted blocks |
-| wake_startup_time | ≤ 30 | ns | 4.921 | 6.241 | 6.852 | 4.328 | extracted blocks |
-| wake_startup_time_negative_seed | ≤ 30 | ns | 4.951 |  |  |  | extracted blocks |
-| wake_startup_sequence | ≥ 45, ≤ 135 | deg | 89.96 | 90 | 89.96 | 89.96 | extracted blocks |
-| wake_startup_sequence_negative_seed | ≥ 45, ≤ 135 | deg | 89.97 |  |  |  | extracted blocks |
+| pd_restart_sequence | ≥ 45, ≤ 135 | deg | 89.97 | 89.99 | 89.96 | 89.95 | extracted blocks |
+| pd_restart_sequence_negative_seed | ≥ 45, ≤ 135 | deg | 89.97 |  |  |  | extracted blocks |
+| wake_startup_time | ≤ 30 | ns | 4.921 | 6.254 | 6.853 | 4.328 | extracted blocks |
+| wake_startup_time_negative_seed | ≤ 30 | ns | 4.956 |  |  |  | extracted blocks |
+| wake_startup_sequence | ≥ 45, ≤ 135 | deg | 89.96 | 90 | 89.96 | 89.95 | extracted blocks |
+| wake_startup_sequence_negative_seed | ≥ 45, ≤ 135 | deg | 89.96 |  |  |  | extracted blocks |
 
 The mismatch rows are 30 fixed-seed samples at tt, and the phase error is
 taken at the LO outputs. Every row is met at every corner but one:
-pn_tail_code0 reads -111.96 dBc/Hz at ff_hot against -112, after every
+pn_tail_code0 reads -111.95 dBc/Hz at ff_hot against -112, after every
 bias-line term rose by about 0.5 dB with the lower tail current and the
 extracted periphery (doc/notes.rst, note 43). It stands in signoff/pending
 with a find on the drawn bank bias, so the configuration ends SIGNOFF
@@ -145,45 +145,43 @@ caught: the bit 2 plate bias PMOS of the drawn bank bias strapped to VDD
 (stress_oxide), the tail gate filter resistor drawn with width and length
 swapped (phase_noise, the model's row), the well of the drawn keeper's top
 device strapped to its drain (wake_time), and the via from the IP coupling
-track to the Q core's gate bus left out (LVS of the drawn core).
+track to the Q core's gate bus left out (LVS of the drawn core). The
+sleep_current at ss_hot reads 0.036 uA, where the runs before the
+substrate ties of commit 307428d read 0.126 uA: a rerun of the sleep
+bench at 863625b showed that its EN-high case then started from an
+initial solution with the tank nodes at -1.24 V and was still settling
+in the 35 to 40 us window, while at 307428d it starts with them at
+1.13 V. The bench does not yet check its initial solution; this stands
+in signoff/pending.
 
-The whole .ci/run ended with exit 0 after 38 min 42 s and 255 CPU-minutes
-of user time, against 37 to 43 minutes and about 575 CPU-minutes before
-this step. The sign-off of modquad took 1723 s for its rows and 436 s for
-its three faults, each with its rebuild (bank bias 2.8 min, keeper
-1.9 min, tail filter 7.2 min of wall time), and the four drawn blocks' own
-configurations about 1.5 minutes together. The 30-minute aim is still
-missed on this machine. The transients now end once their figure is
+The whole .ci/run ended with exit 0 after 30 min 46 s and 202 CPU-minutes
+of user time. The sign-off of modquad took 1388 s for its rows and 322 s
+for its three faults, each with its rebuild, and the four drawn blocks' own
+configurations about 2 minutes together. The 30-minute aim is missed by
+under a minute on this machine. The transients end once their figure is
 decided, with the 2 ps step kept after a convergence run (doc/notes.rst,
-note 42). Summed over their run folders, the longest benches were phase
-(30 samples, 51 minutes), startup (48 runs, 43 minutes) and the model (8
-runs of up to four decks each, 35 minutes of wall time). Two later commits
-changed only the code of the finger merge and of the core's layout script,
-with byte-equal extracted and merged netlists, and the whole .ci/run was
-repeated the same way at e030701: exit 0 after 36 min 3 s and 240
-CPU-minutes, with the same results table and verdicts. The power-up cases
-of the datasheet (commits 19ed24b to 6508967) changed the power_up bench,
-which no row uses, the mode-table generator and the documents, and the
-whole .ci/run at 6508967 ended the same way: exit 0 after 31 min 41 s and
-211 CPU-minutes, the same results table, modquad SIGNOFF OPEN on
-pn_tail_code0 alone, 3 of 3 faults caught, the other four configurations
-SIGNOFF PASS.
+note 42).
 
 The drawn blocks are judged each by its own configuration of kind analog,
 which ended SIGNOFF PASS in the same run: zero DRC errors in the kit's
 deck, an LVS match, the extracted netlist and one own row at the four
-corners. The table below gives their figures.
+corners. In the same run `make tie-reach` measured the farthest part of
+each block's N+ active outside NWell from a contacted substrate tie,
+against 20 um (the kit's latch-up rule LU.b), on the drawn GDS. The table
+below gives their figures.
 
-| Block | Area (um2) | Own row | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| follower (one cell, four instances) | 207 | follower_gain ≥ 0.6 V/V | 0.796 | 0.801 | 0.778 | 0.789 |
-| bank_bias | 44 | plate_bias_levels ≤ 10 mV | 0.00001 | 0.000001 | 0.00001 | 0.001 |
-| midrail | 7,149 | midrail_level_error ≤ 1% | 0.195 | 0.184 | 0.228 | 0.229 |
-| qvco_core | 136,530 | symmetry, below | | | | |
+| Block | Area (um2) | Tie reach (um) | Own row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|---|
+| follower (one cell, four instances) | 207 | 10.54 | follower_gain ≥ 0.6 V/V | 0.796 | 0.801 | 0.778 | 0.789 |
+| bank_bias | 44 | 1.21 | plate_bias_levels ≤ 10 mV | 0.00001 | 0.000001 | 0.00001 | 0.001 |
+| midrail | 7,149 | 6.75 | midrail_level_error ≤ 1% | 0.195 | 0.184 | 0.228 | 0.229 |
+| qvco_core | 136,530 | 18.73 | symmetry, below | | | | |
 
 The core's own symmetry rows hold on its extracted netlist: the four tank
-nodes carry the same wiring within 0.037 fF, the four MC gate lines within
-0.20 fF, and |D| is 0.12 fF, each against a limit of 0.5 fF. The follower
+nodes carry the same wiring within 0.036 fF, the four MC gate lines within
+0.20 fF, and |D| is 0.12 fF, each against a limit of 0.5 fF. The core
+carries a second planted fault, the outer end strip of the tail tie drawn
+over the inner one, which `make tie-reach` catches at 21.73 um. The follower
 carries a planted LVS fault (its sink's drain strapped to the foot), which
 its configuration catches. doc/qvco_core_layout.png shows the core.
 
@@ -255,6 +253,14 @@ Run the tests and the whole sign-off (this is the test command that CI runs):
 ```
 make ci
 ```
+
+Besides the tests and `signoff run` of every configuration, `make ci` runs
+`make tie-reach`, which measures how far each part of the N+ active outside
+NWell in every drawn block lies from a contacted substrate tie
+(modquad.tie_reach) and fails a block past 20 um, the kit's latch-up rule
+LU.b. The kit's KLayout rule deck passes an N+ shape when any part of it
+lies within 20 um of a tie, so a DRC run with that deck does not report the
+far part of a long diffusion.
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
