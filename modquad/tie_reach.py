@@ -59,9 +59,10 @@ def regions(layout, cell):
         return kdb.Region(cell.begin_shapes_rec(index)).merged()
 
     activ = shapes(ACTIV)
+    psd = shapes(PSD)
     pwell = kdb.Region(cell.bbox()) - shapes(PWELL_BLOCK) - shapes(NWELL)
-    nact = (activ - shapes(PSD) - shapes(NSD_BLOCK)) & pwell
-    ties = ((activ & shapes(PSD)) & pwell).merged().interacting(shapes(CONT))
+    nact = (activ - psd - shapes(NSD_BLOCK)) & pwell
+    ties = ((activ & psd) & pwell).merged().interacting(shapes(CONT))
     return nact, ties
 
 
@@ -101,28 +102,29 @@ def measure(path, cell_name, limit_um=LIMIT_UM):
 
 
 def main(argv=None):
-    """Print the figures of one cell. With --max, a reach over it exits 1."""
+    """Print the figures of one cell. --max sets the limit, and a reach over it exits 1."""
     parser = argparse.ArgumentParser(prog="modquad.tie_reach")
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("--max", type=float, help="largest reach in um that passes")
     arguments = parser.parse_args(argv)
+    limit_um = LIMIT_UM if arguments.max is None else arguments.max
     try:
-        figures, parts = measure(arguments.gds, arguments.cell)
+        figures, parts = measure(arguments.gds, arguments.cell, limit_um)
     except TieReachError as error:
         print(f"modquad.tie_reach: {error}", file=sys.stderr)
         return 1
     for box in parts:
-        print(f"beyond {LIMIT_UM:g} um: ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f})")
+        print(f"beyond {limit_um:g} um: ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f})")
     print(f"n_active_shapes = {figures['n_active_shapes']}")
     print(f"ties = {figures['ties']}")
     print(f"beyond_parts = {figures['beyond_parts']}")
     print(f"beyond_um2 = {figures['beyond_um2']:.4f}")
     print(f"reach_um = {figures['reach_um']:.2f}")
     if arguments.max is not None:
-        verdict = "met" if figures["reach_um"] <= arguments.max else "FAILED"
+        verdict = "met" if figures["reach_um"] <= limit_um else "FAILED"
         print(f"{arguments.cell}: N+ active {figures['reach_um']:.2f} um from a substrate tie, "
-              f"limit {arguments.max:g} um: {verdict}")
+              f"limit {limit_um:g} um: {verdict}")
         if verdict != "met":
             return 1
     return 0
