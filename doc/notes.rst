@@ -1011,6 +1011,10 @@ sign-off's DRC passed too. The MC row now has a second tie over it,
 joined to VSS through its dummies like the one under it, and the tail tie
 runs up both ends of the tail rows. That tie over the MC row added more
 capacitance to ground on the B gate buses than on the A ones, and the IP
-and QN trims grew by 0.17 and 0.12 um to even the tank nodes again. The
-farthest part is now 18.73 um from a tie, at the varactors' far ends, and
-make tie-reach checks every drawn block in make ci.
+and QN trims grew by 0.17 and 0.12 um to even the tank nodes again. A
+first cut joined the new tie to VSS with the outer dummy slot's metal4
+strap carried up over the MC row instead. That strap screened the A gate
+join from X1 and raised the gate-line spread from 0.20 to 0.34 fF, so the
+tie is joined through the dummies' metal1. The farthest part is now
+18.73 um from a tie, at the varactors' far ends (drawn layout, CI at
+307428d), and make tie-reach checks every drawn block in make ci.

@@ -148,7 +148,8 @@ device strapped to its drain (wake_time), and the via from the IP coupling
 track to the Q core's gate bus left out (LVS of the drawn core). The
 sleep_current at ss_hot reads 0.036 uA, where the runs before the
 substrate ties of commit 307428d read 0.126 uA: a rerun of the sleep
-bench at 863625b showed that its EN-high case then started from an
+bench at ss_hot at 863625b (`signoff sim`, extracted blocks) showed that
+its EN-high case then started from an
 initial solution with the tank nodes at -1.24 V and was still settling
 in the 35 to 40 us window, while at 307428d it starts with them at
 1.13 V. The bench does not yet check its initial solution; this stands
